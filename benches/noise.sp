@@ -1,0 +1,17 @@
+molrodamp noise bench
+
+.include cells/molrodamp.sp
+.include benches/fixture.sp
+xamplifier vdd 0 iref rfin test out dum inj molrodamp
+
+.control
+set num_threads=1
+
+* integrate output noise over the band
+noise v(out) vemf lin 67 174meg 240meg
+setplot noise2
+let vout_avg_nv = onoise_total/sqrt(66e6)*1e9
+print vout_avg_nv
+.endc
+
+.end

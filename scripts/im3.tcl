@@ -1,0 +1,58 @@
+# Two-tone IM3 measurement
+
+source [file join [file dirname [file normalize [info script]]] tone.tcl]
+
+# Set the tones and window
+set tones {
+    fundamental_low 200e6
+    fundamental_high 210e6
+    product_low 190e6
+    product_high 220e6
+}
+set start 50e-9
+set span 100e-9
+
+proc main {arguments} {
+    global env tones start span
+
+    # Find the waveform
+    if {[llength $arguments] == 1} {
+        set path [lindex $arguments 0]
+    } elseif {[llength $arguments] > 1} {
+        error "usage: im3.tcl ?im3.txt?"
+    } elseif {[info exists env(SIGNOFF_DIR)]} {
+        set path [file join $env(SIGNOFF_DIR) im3.txt]
+    } else {
+        error "SIGNOFF_DIR is not set and no file was given"
+    }
+    set wave [tone::load $path {v(out)}]
+
+    # Measure the four tones
+    dict for {name frequency} $tones {
+        set amplitude($name) [lindex [tone::measure $wave v(out) $frequency $start $span] 0]
+    }
+
+    # Relate the products to the mean fundamental
+    set fundamental [expr {($amplitude(fundamental_low) + $amplitude(fundamental_high)) / 2.0}]
+    if {$fundamental == 0.0} {
+        error "$path: no fundamental at the output"
+    }
+    foreach name {product_low product_high} {
+        if {$amplitude($name) == 0.0} {
+            error "$path: $name is exactly zero"
+        }
+        set dbc($name) [expr {20.0 * log10($amplitude($name) / $fundamental)}]
+    }
+    set worst [expr {max($dbc(product_low), $dbc(product_high))}]
+
+    # Print only once every figure exists
+    puts [format "im3_dbc = %.2f" $worst]
+    puts [format "im3_low_dbc = %.2f" $dbc(product_low)]
+    puts [format "im3_high_dbc = %.2f" $dbc(product_high)]
+    puts [format "fund_mv = %.3f" [expr {1e3 * $fundamental}]]
+}
+
+if {[catch {main $argv} message]} {
+    puts stderr "im3: $message"
+    exit 1
+}
