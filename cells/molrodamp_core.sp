@@ -54,9 +54,9 @@ xpairx da x t t sky130_fd_pr__pfet_01v8_lvt w=900 l=0.5 nf=180 ad=130.5 as=131.9
 xpairref AOUT vref t t sky130_fd_pr__pfet_01v8_lvt w=900 l=0.5 nf=180 ad=130.5 as=131.9 pd=952.2 ps=962.8
 
 * nfet mirror load
-* 25 uA/um keeps the mirror's gm, and so its noise, below the pair's
-xmirrordiode da da VSS VSS sky130_fd_pr__nfet_01v8 w=55 l=0.5 nf=11 ad=8.7 as=8.7 pd=63.48 ps=63.48
-xmirrorout AOUT da VSS VSS sky130_fd_pr__nfet_01v8 w=55 l=0.5 nf=11 ad=8.7 as=8.7 pd=63.48 ps=63.48
+* 17 uA/um keeps the mirror's gm, and so its noise, below the pair's, and its Vgs low enough for the pair
+xmirrordiode da da VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xmirrorout AOUT da VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 
 * feedback
 * Cf of 0.22 pF sets the gain against the 4 pF antenna through the loop's complex T

@@ -1,0 +1,57 @@
+Design notes
+============
+
+Each note is a failure met while building the first cut, with its cause and the fix. Figures are from the schematic, through ``signoff sim signoff/molrodamp.toml BENCH --corner CORNER`` or plain ngspice decks of the same circuit, unless a note says otherwise.
+
+Loop gain too low in the first core
+-----------------------------------
+
+The first core gave a gain of 5.6 at tt, with \|L(207 MHz)\| of 0.48 at -62 degrees. The lvt pair at l=0.35 had an output resistance of only 1.1 kohm at 0.47 V of Vsd, so AOUT was resistive rather than integrating in the band. Longer pair devices (l=0.5), a higher first-stage gain and an output level about 0.1 V lower raised \|L\| to 0.86 at -73 degrees at tt, and the gain to 9.8.
+
+IM3 of -49 dBc at slow
+----------------------
+
+With an undegenerated diode load on x and a 3 mA tail, IM3 at slow was -49 dBc against the -50 dBc limit and the -56 dBc budget. Node x swings about 25 mV per tone, and a diode at gm/Id of 13 then swings 30 to 40 % of its current. Runs with ideal parts located the cause. A linear load alone gave -52 dBc, a linear second stage alone gave -52 dBc, and both linear gave -67 dBc. The load's square law also put a 10 MHz difference tone of 10 mV (-20 dBc) on OUT, and an ideal 10 MHz trap on x alone improved IM3 by 5 dB. Adding 3 mA of tail current gained only 2 dB.
+
+The fix degenerates the load with 49 ohm (res_generic_po) at 1.4 mA, which halves its gm and the relative swing of its current, and repeats the degeneration in the replica as ten series units. The pair was widened to 900 um at 1.5 uA/um, which lowers its Vsg and raises its gm, and the mirror was widened to 80 um. IM3 at slow went to -60.9 dBc, and to between -58.0 and -61.5 dBc over the four corners. The tail could then drop from 4 to 2.7 mA. The wider mirror costs 0.3 nV/rtHz of noise at slow, which is just over the 16 nV/rtHz stretch row.
+
+The price is tracking. A1 now follows the input's gm only in part, so \|L\| rises to 1.27 at slow_cold and the test ratio there reaches 1.086, outside the 0.93 to 1.07 that the plan sets for the schematic (the specification's limit is 1.1). A lower loop gain moved it by only 0.5 %. This is left for the corner work.
+
+Gain below the limit at the fast, hot, low-supply crossing
+----------------------------------------------------------
+
+At ff, 70 C and 1.75 V with res and cap low, the gain at 207 MHz is 7.46 V/V against the 8 V/V limit. The loop gain at 207 MHz is 0.46 there and 1.26 at slow_cold, a spread of 2.7. The cap corner gives 1.28 of it through beta, and the rest comes from A1 and A2 (4.1 and 3.4 at the crossing against 5.4 and 5.0 at slow_cold), which fall with temperature and at ff at fixed bias currents. Less load degeneration lowers A1 and makes it worse, and a higher loop gain everywhere would push the test ratio at slow_cold past 1.09. The fix belongs to the corner work: a bias whose currents follow temperature, or a loop gain that tracks beta alone.
+
+Tail in triode at slow_cold
+---------------------------
+
+With the degenerated load at 10 uA/um, x rose to 0.89 V at slow_cold and the pair's Vsg to 0.75 V, which left the tail 0.10 V of Vsd against a Vdsat of 0.14 V. Widening the pair to 1.5 uA/um lowered its Vsg enough, and IM3 at slow_cold improved from -53 to -57.5 dBc.
+
+pfet_01v8 pair does not fit
+---------------------------
+
+pfet_01v8 has a threshold near 1 V at l=0.5 and 0.7 V at l=0.15, so at moderate density its Vsg leaves no room for a tail above x at 1.75 V. The pair uses pfet_01v8_lvt, with the wells on the tail node to remove the body effect.
+
+Output level near 0.9 V
+-----------------------
+
+An Rf bias sink that lifts AOUT to 0.9 V leaves the pair's output device at its Vdsat at the top of a 0.2 V swing. The sink is replaced by a 0.4 uA pull-up (a long pfet on VBP), which puts AOUT about 0.14 V below the input's Vgs, near 0.65 V. Lowering it further to 0.59 V cut the mirror's headroom and IM3 got worse.
+
+Devices wider than the model bins
+---------------------------------
+
+The kit's models bin by total width up to 1010 um, so a single 1680 um tail failed to load ("could not find a valid modelname"). Wide devices are split into repeated instances.
+
+VBPC from a resistor level shift
+--------------------------------
+
+A resistor level shift could not hold both the slow corner and the fast, hot, low-supply crossing, which needed 0.15 to 0.22 V and 0.06 to 0.15 V of shift. VBPC now comes from a pair of source units run in triode at about 80 % of their saturated current, so it tracks the units' Vdsat.
+
+Simulator hazards
+-----------------
+
+In ngspice 45 a B source's ``v(x)^3`` gives \|x\|^3, so a cubic term written that way produces no IM3 at all. Write ``v(x)*v(x)*v(x)``.
+
+A switch's on-resistance read as 1/gds is about 15 % low, because the kit adds source and drain resistance outside gds. The test path's switch resistances were measured by forcing a current.
+
+Tcl's expr reads a number with a leading zero as octal. The waveform reader converts each field with scan, and a test covers it.
