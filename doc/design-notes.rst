@@ -13,9 +13,14 @@ IM3 of -49 dBc at slow
 
 With an undegenerated diode load on x and a 3 mA tail, IM3 at slow was -49 dBc against the -50 dBc limit and the -56 dBc budget. Node x swings about 25 mV per tone, and a diode at gm/Id of 13 then swings 30 to 40 % of its current. Runs with ideal parts located the cause. A linear load alone gave -52 dBc, a linear second stage alone gave -52 dBc, and both linear gave -67 dBc. The load's square law also put a 10 MHz difference tone of 10 mV (-20 dBc) on OUT, and an ideal 10 MHz trap on x alone improved IM3 by 5 dB. Adding 3 mA of tail current gained only 2 dB.
 
-The fix degenerates the load with 49 ohm (res_generic_po) at 1.4 mA, which halves its gm and the relative swing of its current, and repeats the degeneration in the replica as ten series units. The pair was widened to 900 um at 1.5 uA/um, which lowers its Vsg and raises its gm, and the mirror was widened to 80 um. IM3 at slow went to -60.9 dBc, and to between -58.0 and -61.5 dBc over the four corners. The tail could then drop from 4 to 2.7 mA. The wider mirror costs 0.3 nV/rtHz of noise at slow, which is just over the 16 nV/rtHz stretch row.
+The fix degenerates the load with 49 ohm (res_generic_po) at 1.4 mA, which halves its gm and the relative swing of its current, and repeats the degeneration in the replica as ten series units. The pair was widened to 900 um at 1.5 uA/um, which lowers its Vsg and raises its gm, and the mirror was widened to 80 um. IM3 at slow went to -60.9 dBc, and to between -58.0 and -61.5 dBc over the four corners. The tail could then drop from 4 to 2.7 mA. The wider mirror costs 0.3 nV/rtHz of noise at slow, 16.2 against the 16 nV/rtHz goal and stretch row. The 55 um mirror met that goal (15.9 nV/rtHz) with IM3 of -58.6 dBc at slow, but its higher Vgs squeezed the pair at the fast, hot, low-supply crossing, where IM3 rose to -53.0 dBc against -60.1 dBc with the 80 um mirror. The wider mirror was kept for the margin over the crossings.
 
 The price is tracking. A1 now follows the input's gm only in part, so \|L\| rises to 1.27 at slow_cold and the test ratio there reaches 1.086, outside the 0.93 to 1.07 that the plan sets for the schematic (the specification's limit is 1.1). A lower loop gain moved it by only 0.5 %. This is left for the corner work.
+
+Power above the 14 mW goal
+--------------------------
+
+Supply power at tt is 14.7 mW, against the 14 mW goal and the 20 mW limit. The degenerated load needs 1.4 mA to keep its relative swing small, and the input keeps 3.6 mA for noise. By hand, trimming the input to 3.2 mA would meet the goal for about 0.6 nV/rtHz more noise at slow. That was not run, and it is left open.
 
 Gain below the limit at the fast, hot, low-supply crossing
 ----------------------------------------------------------

@@ -39,6 +39,8 @@ Under mismatch (10 fixed seeds at tt) the gain at 207 MHz spans 9.27 to 10.38 V/
 
 The loop-gain bench also prints the loop gain at 207 MHz. On the schematic it is 0.85 at -73 degrees at tt, 1.03 at -78 degrees at slow, 0.61 at -69 degrees at fast and 1.26 at -76 degrees at slow_cold, with the antenna. These came from `signoff sim signoff/molrodamp.toml stab --corner CORNER`. Runs of the same kind gave IM3 of -61.5, -60.1 and -58.0 dBc and output noise of 15.6, 15.1 and 14.6 nV/rtHz at tt, fast and slow_cold, where the specification sets no limit.
 
+Two of the first cut's design goals are missed, though the specification's limits are met. Output noise at slow is 16.2 nV/rtHz against a goal of 16 (which is also the stretch row), and supply power at tt is 14.7 mW against a goal of 14. The test ratio meets the goal of 0.93 to 1.07 at tt but not at slow (1.077) or slow_cold (1.086). doc/design-notes.rst gives the causes and what was tried.
+
 One crossing fails. At ff, 70 C and 1.75 V with res and cap low, the gain at 207 MHz falls to 7.46 V/V, below the 8 V/V limit, because the loop gain drops to 0.46. The crossings of ff with res and cap high (test ratio 1.079) and ss at 70 C with res and cap low (test ratio 0.955) pass. These runs used the same benches with the crossing added as a corner, outside CI.
 
 What is not met or not built yet is listed, with its reason, in signoff/pending. The core is not drawn yet, so no row has been judged on an extracted layout. The Verilog-A model, the test-mode sequencer and its flow, the tester limits and the datasheet are still to come.
