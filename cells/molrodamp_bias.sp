@@ -13,7 +13,7 @@ xn_mirror mirror_drain mirror_gate VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=1
 * sink the tail leg, cascoded
 * three fingers, 30 uA
 xn_tail_cascode vbt_raw IREF tail_sink VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
-* three fingers, 30 uA, 1/84 of the tail
+* three fingers, 30 uA, 1/90 of the tail
 xn_tail_sink tail_sink mirror_gate VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
 * sink the source leg
@@ -44,8 +44,8 @@ xp_bias_diode_1 vbpc_raw vbpc_raw triode_drain VDD sky130_fd_pr__pfet_01v8 w=0.7
 xp_bias_diode_2 vbpc_raw vbpc_raw triode_drain VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 * mirror the tail
-* two tail fingers at 1.5 uA/um, 1/84 of the tail
-xp_tail tail_drain vbt_raw VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* four tail fingers at 0.75 uA/um, 1/90 of the tail
+xp_tail tail_drain vbt_raw VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 * 10 uA/um like the unit cascodes, holds xp_tail at the units' Vsd, about 0.47 V
 xp_tail_cascode vbt_raw vbpc_raw tail_drain VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
@@ -84,7 +84,7 @@ xc_vbpc_3 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc_vbpc_4 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * filter VBT
-* 20 kohm, the tail gate adds 2 to 4 pF of its own
+* 20 kohm, the tail gate adds about 7 pF of its own
 xr_vbt vbt_raw VBT VSS sky130_fd_pr__res_high_po_0p35 l=19.13
 * 1.8 pF in one 30 um unit
 xc_vbt VBT VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30

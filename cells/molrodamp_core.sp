@@ -3,17 +3,18 @@
 .subckt molrodamp_core VDD VSS IN OUT AOUT FB VBP VBPC VBT VBNC
 
 * input stage
-* 3.6 mA at 9 uA/um holds the input in moderate inversion (gm/Id 14, gm 49 mS) with 0.3 pF of gate
-xinput s1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.45 pd=423.2 ps=433.8
+* 3.6 mA at 6.5 uA/um holds the input in moderate inversion (gm 54 mS) with 0.4 pF of gate
+* The width also keeps the input's flicker noise, which still reaches into the band at l=0.15, near 5 nV/rtHz at OUT.
+xinput s1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=560 l=0.15 nf=112 ad=81.2 as=82.65 pd=592.5 ps=603.1
 * cascode of the same size keeps the input's Cgd off node x
-xcascode x VBNC s1 VSS sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.45 pd=423.2 ps=433.8
+xcascode x VBNC s1 VSS sky130_fd_pr__nfet_01v8 w=560 l=0.15 nf=112 ad=81.2 as=82.65 pd=592.5 ps=603.1
 
 * x load
-* diode of the input's kind and density, 1.4 mA (gm 19 mS)
-* The 49 ohm degeneration halves the load's gm to about 10 mS, so A1 is about 4.5, and keeps its
-* current swing linear. Without it the load's square law made 10 MHz products that raised IM3 to -50 dBc.
+* diode of the input's kind, 1.4 mA at 9 uA/um (gm 19 mS)
+* Degenerate the load by 24 ohm, because an undegenerated diode swings by a third of its current
+* and its square law then makes 10 MHz products that raise IM3. Its gm falls to 13 mS, so A1 is about 3.9.
 xload x x ls VSS sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3
-xloaddeg ls VSS sky130_fd_pr__res_generic_po w=2 l=2.04
+xloaddeg ls VSS sky130_fd_pr__res_generic_po w=2 l=1.0
 
 * input-stage current source
 * 98 units of 50 uA feed the input (3.6 mA) and the load (1.4 mA), long and strongly inverted for low gm
@@ -26,26 +27,29 @@ xreplicasource p2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=
 xreplicacascode r VBPC p2 VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xreplica r r rs VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
 * ten load resistor units in series
-xreplicadeg1 rs rs1 sky130_fd_pr__res_generic_po w=2 l=2.04
-xreplicadeg2 rs1 rs2 sky130_fd_pr__res_generic_po w=2 l=2.04
-xreplicadeg3 rs2 rs3 sky130_fd_pr__res_generic_po w=2 l=2.04
-xreplicadeg4 rs3 rs4 sky130_fd_pr__res_generic_po w=2 l=2.04
-xreplicadeg5 rs4 rs5 sky130_fd_pr__res_generic_po w=2 l=2.04
-xreplicadeg6 rs5 rs6 sky130_fd_pr__res_generic_po w=2 l=2.04
-xreplicadeg7 rs6 rs7 sky130_fd_pr__res_generic_po w=2 l=2.04
-xreplicadeg8 rs7 rs8 sky130_fd_pr__res_generic_po w=2 l=2.04
-xreplicadeg9 rs8 rs9 sky130_fd_pr__res_generic_po w=2 l=2.04
-xreplicadeg10 rs9 VSS sky130_fd_pr__res_generic_po w=2 l=2.04
+xreplicadeg1 rs rs1 sky130_fd_pr__res_generic_po w=2 l=1.0
+xreplicadeg2 rs1 rs2 sky130_fd_pr__res_generic_po w=2 l=1.0
+xreplicadeg3 rs2 rs3 sky130_fd_pr__res_generic_po w=2 l=1.0
+xreplicadeg4 rs3 rs4 sky130_fd_pr__res_generic_po w=2 l=1.0
+xreplicadeg5 rs4 rs5 sky130_fd_pr__res_generic_po w=2 l=1.0
+xreplicadeg6 rs5 rs6 sky130_fd_pr__res_generic_po w=2 l=1.0
+xreplicadeg7 rs6 rs7 sky130_fd_pr__res_generic_po w=2 l=1.0
+xreplicadeg8 rs7 rs8 sky130_fd_pr__res_generic_po w=2 l=1.0
+xreplicadeg9 rs8 rs9 sky130_fd_pr__res_generic_po w=2 l=1.0
+xreplicadeg10 rs9 VSS sky130_fd_pr__res_generic_po w=2 l=1.0
 
 * VREF filter
-* 7.9 kohm and 1.9 pF keep the replica's noise out of the band
+* 7.9 kohm and 10 pF keep the replica's noise out of the band
 xvreffilter r vref VSS sky130_fd_pr__res_high_po_0p35 l=7
-xvrefcap vref VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+* Hold VREF with 10 pF, because the pair's 1.7 pF of gate would otherwise drag it after the tail node.
+xvrefcap VSS vref VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=2 nf=60 ad=87 as=89.9 pd=617.4 ps=638
 
 * second stage tail
-* 2.7 mA at 1.5 uA/um keeps Vdsat near 0.15 V, the headroom left above the pair at slow_cold
+* 2.7 mA at 0.75 uA/um keeps Vdsat near 0.11 V, well inside the headroom above the pair at slow_cold
 xtaila t VBT VDD VDD sky130_fd_pr__pfet_01v8 w=900 l=0.5 nf=90 ad=130.5 as=133.4 pd=926.1 ps=946.7
 xtailb t VBT VDD VDD sky130_fd_pr__pfet_01v8 w=900 l=0.5 nf=90 ad=130.5 as=133.4 pd=926.1 ps=946.7
+xtailc t VBT VDD VDD sky130_fd_pr__pfet_01v8 w=900 l=0.5 nf=90 ad=130.5 as=133.4 pd=926.1 ps=946.7
+xtaild t VBT VDD VDD sky130_fd_pr__pfet_01v8 w=900 l=0.5 nf=90 ad=130.5 as=133.4 pd=926.1 ps=946.7
 
 * pfet pair
 * lvt devices with their well on the tail node leave room for the tail

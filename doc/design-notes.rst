@@ -6,31 +6,28 @@ Each note is a failure met while building the first cut, with its cause and the 
 Loop gain too low in the first core
 -----------------------------------
 
-The first core gave a gain of 5.6 at tt, with \|L(207 MHz)\| of 0.48 at -62 degrees. The lvt pair at l=0.35 had an output resistance of only 1.1 kohm at 0.47 V of Vsd, so AOUT was resistive rather than integrating in the band. Longer pair devices (l=0.5), a higher first-stage gain and an output level about 0.1 V lower raised \|L\| to 0.86 at -73 degrees at tt, and the gain to 9.8.
+The first core gave a gain of 5.6 at tt, with \|L(207 MHz)\| of 0.48 at -62 degrees. The lvt pair at l=0.35 had an output resistance of only 1.1 kohm at 0.47 V of Vsd, so AOUT was resistive rather than integrating in the band. Longer pair devices (l=0.5), a higher first-stage gain and an output level about 0.1 V lower raised \|L\| to about 0.9 at tt, and the gain to 10.
 
 IM3 of -49 dBc at slow
 ----------------------
 
 With an undegenerated diode load on x and a 3 mA tail, IM3 at slow was -49 dBc against the -50 dBc limit and the -56 dBc budget. Node x swings about 25 mV per tone, and a diode at gm/Id of 13 then swings 30 to 40 % of its current. Runs with ideal parts located the cause. A linear load alone gave -52 dBc, a linear second stage alone gave -52 dBc, and both linear gave -67 dBc. The load's square law also put a 10 MHz difference tone of 10 mV (-20 dBc) on OUT, and an ideal 10 MHz trap on x alone improved IM3 by 5 dB. Adding 3 mA of tail current gained only 2 dB.
 
-The fix degenerates the load with 49 ohm (res_generic_po) at 1.4 mA, which halves its gm and the relative swing of its current, and repeats the degeneration in the replica as ten series units. The pair was widened to 900 um at 1.5 uA/um, which lowers its Vsg and raises its gm, and the mirror was widened to 80 um. IM3 at slow went to -60.9 dBc, and to between -58.0 and -61.5 dBc over the four corners. The tail could then drop from 4 to 2.7 mA. The wider mirror costs 0.3 nV/rtHz of noise at slow, 16.2 against the 16 nV/rtHz goal and stretch row. The 55 um mirror met that goal (15.9 nV/rtHz) with IM3 of -58.6 dBc at slow, but its higher Vgs squeezed the pair at the fast, hot, low-supply crossing, where IM3 rose to -53.0 dBc against -60.1 dBc with the 80 um mirror. The wider mirror was kept for the margin over the crossings.
+The fix degenerates the load (res_generic_po, now 24 ohm at 1.4 mA), which lowers its gm and the relative swing of its current, and repeats the degeneration in the replica as ten series units. The pair was widened to 900 um at 1.5 uA/um, which lowers its Vsg and raises its gm, and the mirror to 80 um. IM3 at slow is now -58.7 dBc, and between -55.2 and -61.4 dBc over the four corners. The tail could drop from 4 to 2.7 mA.
 
-The price is tracking. A1 now follows the input's gm only in part, so \|L\| rises to 1.27 at slow_cold and the test ratio there reaches 1.086, outside the 0.93 to 1.07 that the plan sets for the schematic (the specification's limit is 1.1). A lower loop gain moved it by only 0.5 %. This is left for the corner work.
-
-Power above the 14 mW goal
---------------------------
-
-Supply power at tt is 14.7 mW, against the 14 mW goal and the 20 mW limit. The degenerated load needs 1.4 mA to keep its relative swing small, and the input keeps 3.6 mA for noise. By hand, trimming the input to 3.2 mA would meet the goal for about 0.6 nV/rtHz more noise at slow. That was not run, and it is left open.
+The price is tracking. A1 now follows the resistor corner in part, so \|L\| is 1.19 at slow_cold against 0.68 at fast, and the test ratio at slow_cold is 1.086, outside the 0.93 to 1.07 that the plan sets for the schematic (the specification's limit is 1.1). A lower loop gain moved it by only 0.5 %. This is left for the corner work.
 
 Gain below the limit at the fast, hot, low-supply crossing
 ----------------------------------------------------------
 
-At ff, 70 C and 1.75 V with res and cap low, the gain at 207 MHz is 7.46 V/V against the 8 V/V limit. The loop gain at 207 MHz is 0.46 there and 1.26 at slow_cold, a spread of 2.7. The cap corner gives 1.28 of it through beta, and the rest comes from A1 and A2 (4.1 and 3.4 at the crossing against 5.4 and 5.0 at slow_cold), which fall with temperature and at ff at fixed bias currents. Less load degeneration lowers A1 and makes it worse, and a higher loop gain everywhere would push the test ratio at slow_cold past 1.09. The fix belongs to the corner work: a bias whose currents follow temperature, or a loop gain that tracks beta alone.
+At ff, 70 C and 1.75 V with res and cap low, the gain at 207 MHz was 7.46 V/V against the 8 V/V limit, with \|L\| at 0.46 there and 1.26 at slow_cold. The cap corner gives 1.28 of that spread through beta. The rest came from A1 and A2, which fall with temperature and at ff at fixed bias currents, and from the 49 ohm degeneration, which carried the resistor corner into A1.
 
-Tail in triode at slow_cold
----------------------------
+Four changes mended it. VREF got 10 pF instead of 1.9 pF, which lets the pair's full transconductance reach AOUT. The degeneration went down to 24 ohm, which brings A1 back to about 3.9 and cuts the resistor corner's share. The input was widened to 560 um, and Cf went back to 0.22 pF. The gain there is now 8.34 V/V, and the crossing is kept as the project's corner fast_hot in signoff/molrodamp.toml.
 
-With the degenerated load at 10 uA/um, x rose to 0.89 V at slow_cold and the pair's Vsg to 0.75 V, which left the tail 0.10 V of Vsd against a Vdsat of 0.14 V. Widening the pair to 1.5 uA/um lowered its Vsg enough, and IM3 at slow_cold improved from -53 to -57.5 dBc.
+Tail squeezed at slow_cold
+--------------------------
+
+With the degenerated load at 10 uA/um, x rose to 0.89 V at slow_cold and the pair's Vsg to 0.75 V, which left a 1.5 uA/um tail 0.10 V of Vsd against a Vdsat of 0.14 V. Widening the pair to 1.5 uA/um lowered its Vsg, and the tail now runs at 0.75 uA/um (four 900 um parts), with 0.22 V across it against a Vdsat of 0.11 V at slow_cold.
 
 pfet_01v8 pair does not fit
 ---------------------------
@@ -40,7 +37,17 @@ pfet_01v8 has a threshold near 1 V at l=0.5 and 0.7 V at l=0.15, so at moderate 
 Output level near 0.9 V
 -----------------------
 
-An Rf bias sink that lifts AOUT to 0.9 V leaves the pair's output device at its Vdsat at the top of a 0.2 V swing. The sink is replaced by a 0.4 uA pull-up (a long pfet on VBP), which puts AOUT about 0.14 V below the input's Vgs, near 0.65 V. Lowering it further to 0.59 V cut the mirror's headroom and IM3 got worse.
+An Rf bias sink that lifts AOUT to 0.9 V leaves the pair's output device at its Vdsat at the top of a 0.2 V swing. The sink is replaced by a 0.4 uA pull-up (a long pfet on VBP), which puts AOUT about 0.14 V below the input's Vgs, near 0.63 V. Lowering it further to 0.59 V cut the mirror's headroom and IM3 got worse.
+
+Noise just over the 16 nV/rtHz goal
+-----------------------------------
+
+Output noise at slow is 16.1 nV/rtHz, against the 16 nV/rtHz goal and stretch row. By the noise run's own breakdown, the input device gives about 11 nV/rtHz of it, a fifth of that power as flicker noise that the kit's model still shows at 200 MHz, and the source units and each mirror device about 5 each. A 55 um mirror met the goal (15.9 nV/rtHz) in an earlier version, but its higher Vgs squeezed the pair at the fast, hot, low-supply crossing, where IM3 rose to -53 dBc. The 80 um mirror was kept for the crossings.
+
+Power above the 14 mW goal
+--------------------------
+
+Supply power at tt is 14.7 mW, against the 14 mW goal and the 20 mW limit. The degenerated load needs 1.4 mA to keep its relative swing small, and the input keeps 3.6 mA for noise. By hand, trimming the input to 3.2 mA would meet the goal for about 0.6 nV/rtHz more noise at slow. That was not run, and it is left open.
 
 Devices wider than the model bins
 ---------------------------------

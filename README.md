@@ -10,7 +10,7 @@ molrodamp is an active-antenna preamplifier for a DAB Band III receiver (174 to 
        4 pF               |                                  |
                           +--> [cascoded CS nfet] --> x --> [lvt pfet pair, nfet mirror] --> AOUT --Rz--> OUT --> ADC 1 pF
                           |       3.6 mA              |          2.7 mA tail                          200 ohm
-                          |                degenerated diode load (A1 about 4.5)
+                          |                degenerated diode load (A1 about 3.9)
  TEST --[INJ]-- Ctest 1p -+
   VSS --[DUM]-- Cdum  3p -+      molrodamp_tpath: Ctest, Cdum, switches, drivers
 
@@ -19,29 +19,29 @@ molrodamp is an active-antenna preamplifier for a DAB Band III receiver (174 to 
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), with junction areas and estimated wire loads, through `make test`, which runs `signoff run signoff/molrodamp.toml`. The corners are tt (1.8 V, 27 C), slow (ss, 1.75 V, 70 C, res and cap high), fast (ff, 1.85 V, 0 C, res and cap low) and slow_cold (ss, 1.75 V, 0 C, res and cap high).
+Every figure below comes from the schematic (no layout is drawn yet), with junction areas and estimated wire loads, through `make test`, which runs `signoff run signoff/molrodamp.toml`. The corners are tt (1.8 V, 27 C), slow (ss, 1.75 V, 70 C, res and cap high), fast (ff, 1.85 V, 0 C, res and cap low) and slow_cold (ss, 1.75 V, 0 C, res and cap high). The project adds fast_hot (ff, 1.75 V, 70 C, res and cap low), a crossing that once took the gain below its limit.
 
-| row | limit | tt | slow | fast | slow_cold |
-|---|---|---|---|---|---|
-| gain at 207 MHz (V/V) | 8 to 12 | 9.77 | 9.70 | 8.95 | 10.51 |
-| flatness at 174 / 240 MHz (dB) | within 2 | +0.49 / -0.51 | +0.43 / -0.45 | +0.59 / -0.60 | +0.35 / -0.38 |
-| output noise, 174 to 240 MHz (nV/rtHz) | 22 at slow (stretch 16) | | 16.2 | | |
-| phase margin, antenna (deg) | at least 45 | 111.8 | 101.5 | 130.4 | 97.9 |
-| phase margin, test mode (deg) | at least 45 | 111.9 | 105.2 | 124.8 | 101.4 |
-| IM3, two 10 mV tones (dBc) | -50 at slow (stretch -60) | | -60.9 | | |
-| supply power (mW) | 20 at tt | 14.7 | | | |
-| test ratio | 0.9 to 1.1 | 1.010 | 1.077 | 0.956 | 1.086 |
-| transient gain, 20 mV at 207 MHz (V/V) | 8 to 12 | 9.73 | 9.66 | 8.92 | 10.46 |
-| start-up settling (us) | at most 20 | 1.81 | 1.97 | 1.67 | 1.97 |
-| gain 2.8 us after the supply ramp (V/V) | 8 to 12 | 9.76 | 9.68 | 8.94 | 10.48 |
+| row | limit | tt | slow | fast | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| gain at 207 MHz (V/V) | 8 to 12 | 10.17 | 9.67 | 9.86 | 10.28 | 8.34 |
+| flatness at 174 / 240 MHz (dB) | within 2 | +0.50 / -0.52 | +0.46 / -0.48 | +0.59 / -0.60 | +0.41 / -0.43 | +0.72 / -0.72 |
+| output noise, 174 to 240 MHz (nV/rtHz) | 22 at slow (stretch 16) | | 16.1 | | | |
+| phase margin, antenna (deg) | at least 45 | 107.3 | 100.8 | 119.7 | 99.8 | 129.6 |
+| phase margin, test mode (deg) | at least 45 | 107.6 | 104.1 | 115.6 | 102.9 | 123.8 |
+| IM3, two 10 mV tones (dBc) | -50 at slow (stretch -60) | | -58.7 | | | |
+| supply power (mW) | 20 at tt | 14.7 | | | | |
+| test ratio | 0.9 to 1.1 | 1.009 | 1.078 | 0.949 | 1.086 | 0.959 |
+| transient gain, 20 mV at 207 MHz (V/V) | 8 to 12 | 10.12 | 9.62 | 9.81 | 10.24 | 8.27 |
+| start-up settling (us) | at most 20 | 1.89 | 2.06 | 1.74 | 2.03 | 1.89 |
+| gain 2.8 us after the supply ramp (V/V) | 8 to 12 | 10.14 | 9.65 | 9.83 | 10.26 | 8.29 |
 
-Under mismatch (10 fixed seeds at tt) the gain at 207 MHz spans 9.27 to 10.38 V/V and the test ratio 1.009 to 1.011.
+Under mismatch (10 fixed seeds at tt) the gain at 207 MHz spans 9.61 to 10.83 V/V and the test ratio 1.008 to 1.010.
 
-The loop-gain bench also prints the loop gain at 207 MHz. On the schematic it is 0.85 at -73 degrees at tt, 1.03 at -78 degrees at slow, 0.61 at -69 degrees at fast and 1.26 at -76 degrees at slow_cold, with the antenna. These came from `signoff sim signoff/molrodamp.toml stab --corner CORNER`. Runs of the same kind gave IM3 of -61.5, -60.1 and -58.0 dBc and output noise of 15.6, 15.1 and 14.6 nV/rtHz at tt, fast and slow_cold, where the specification sets no limit.
+The loop-gain bench also prints the loop gain at 207 MHz. On the schematic it is 0.88 at -76 degrees at tt, 1.00 at -79 degrees at slow, 0.68 at -73 degrees at fast and 1.19 at -76 degrees at slow_cold, with the antenna. These came from `signoff sim signoff/molrodamp.toml stab --corner CORNER`. Runs of the same kind gave IM3 of -57.3, -55.2 and -61.4 dBc and output noise of 15.8, 15.5 and 14.3 nV/rtHz at tt, fast and slow_cold, where the specification sets no limit.
 
-Two of the first cut's design goals are missed, though the specification's limits are met. Output noise at slow is 16.2 nV/rtHz against a goal of 16 (which is also the stretch row), and supply power at tt is 14.7 mW against a goal of 14. The test ratio meets the goal of 0.93 to 1.07 at tt but not at slow (1.077) or slow_cold (1.086). doc/design-notes.rst gives the causes and what was tried.
+Two more crossings were run once outside CI, with the same benches and the crossing added as a corner. With ff, 1.85 V and 0 C and res and cap high, the gain is 9.13 V/V and the test ratio 1.081. With ss at 70 C and res and cap low, the gain is 10.60 V/V and the test ratio 0.948.
 
-One crossing fails. At ff, 70 C and 1.75 V with res and cap low, the gain at 207 MHz falls to 7.46 V/V, below the 8 V/V limit, because the loop gain drops to 0.46. The crossings of ff with res and cap high (test ratio 1.079) and ss at 70 C with res and cap low (test ratio 0.955) pass. These runs used the same benches with the crossing added as a corner, outside CI.
+Three of the first cut's design goals are missed, though the specification's limits are met. Output noise at slow is 16.1 nV/rtHz against a goal of 16 (which is also the stretch row), supply power at tt is 14.7 mW against a goal of 14, and the test ratio meets the goal of 0.93 to 1.07 at tt but not at slow (1.078) or slow_cold (1.086). doc/design-notes.rst gives the causes and what was tried.
 
 What is not met or not built yet is listed, with its reason, in signoff/pending. The core is not drawn yet, so no row has been judged on an extracted layout. The Verilog-A model, the test-mode sequencer and its flow, the tester limits and the datasheet are still to come.
 
