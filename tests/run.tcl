@@ -17,12 +17,37 @@ if {[info exists env(TMPDIR)]} {
 set scratch [file join $temporary molrodamp-scripts-[pid]-[clock microseconds]]
 file mkdir $scratch
 
+# Read the listed misses
+#
+# A case that fails and is listed in tests/misses, a title and a reason a line, is reported
+# as a miss and does not fail the run, so a failing case stays in without gating CI.
+set missed 0
+set misses [dict create]
+set misses_file [file join $root tests misses]
+if {[file exists $misses_file]} {
+    set channel [open $misses_file r]
+    foreach line [split [read $channel] "\n"] {
+        if {[regexp {^([^\t]+)\t+(.+)$} $line -> title reason]} {
+            dict set misses $title $reason
+        } elseif {[string trim $line] ne "" && ![string match "#*" $line]} {
+            error "tests/misses: line \"$line\" is not a title and a reason separated by a tab"
+        }
+    }
+    close $channel
+}
+
 # Report one case
 proc report {ok title detail} {
-    global passed failed
+    global passed failed missed misses
     if {$ok} {
         incr passed
         puts "pass  $title: $detail"
+        if {[dict exists $misses $title]} {
+            puts "note  $title passes but is listed in tests/misses: remove it there"
+        }
+    } elseif {[dict exists $misses $title]} {
+        incr missed
+        puts "MISS  $title: $detail (listed: [dict get $misses $title])"
     } else {
         incr failed
         puts "FAIL  $title: $detail"
@@ -123,5 +148,6 @@ foreach file $files {
 
 # Clean up and sum up
 file delete -force $scratch
+puts "listed misses: $missed"
 puts "scripts: $passed passed, $failed failed"
 exit [expr {$failed > 0 || $passed == 0}]
