@@ -84,7 +84,7 @@ xc_vbpc_3 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc_vbpc_4 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * filter VBT
-* 20 kohm, the tail gate adds about 7 pF of its own
+* 20 kohm, the tail gate adds about 8.5 pF of its own
 xr_vbt vbt_raw VBT VSS sky130_fd_pr__res_high_po_0p35 l=19.13
 * 1.8 pF in one 30 um unit
 xc_vbt VBT VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
