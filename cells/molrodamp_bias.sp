@@ -56,8 +56,8 @@ xp_replica_source vbnc_raw vbp_raw VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=
 xr_replica_drain vbnc_raw replica_drain VSS sky130_fd_pr__res_high_po_0p35 l=7.27
 * input cascode length and density, 10 uA/um
 xn_replica replica_drain vbnc_raw replica_source VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 4.9 kohm sets about 0.26 V, the input device's Vds
-xr_replica_shift replica_source VSS VSS sky130_fd_pr__res_high_po_0p35 l=3.92
+* 7.2 kohm sets about 0.41 V, the input device's Vds, which keeps its output conductance low at ff
+xr_replica_shift replica_source VSS VSS sky130_fd_pr__res_high_po_0p35 l=6.5
 
 * decouple the raw lines
 * about 1.5 pF each, 2 um long fingers keep the channel resistance low
