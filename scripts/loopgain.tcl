@@ -184,8 +184,9 @@ proc interpolate {x0 x1 y0 y1 x} {
 # Measure one mode
 #
 # Returns a dict of margin, crossover, magnitude and phase, the last two at the
-# band centre. Magnitudes are interpolated as logarithms, and everything in
-# log frequency.
+# band centre, and the gain margin where the phase first falls through -180
+# degrees. Magnitudes are interpolated as logarithms, and everything in log
+# frequency.
 proc measure {mode frequencies gains} {
     global start_phase_limit band_centre degrees_per_radian
 
@@ -267,7 +268,30 @@ proc measure {mode frequencies gains} {
     set magnitude [expr {exp([interpolate $x0 $x1 $y0 $y1 $x])}]
     set phase [interpolate $x0 $x1 [lindex $phases $k] [lindex $phases $k+1] $x]
 
-    return [dict create margin $margin crossover $crossover magnitude $magnitude phase $phase]
+    # Find the first fall of the phase through -180 degrees
+    set fall -1
+    for {set k 0} {$k < $count - 1} {incr k} {
+        if {[lindex $phases $k] > -180.0 && [lindex $phases $k+1] <= -180.0} {
+            set fall $k
+            break
+        }
+    }
+    if {$fall < 0} {
+        error [format "%s: the phase of T does not fall through -180 degrees between %g Hz and %g Hz,\
+            so the gain margin is not in the sweep" $mode $lowest $highest]
+    }
+
+    # Interpolate the gain margin there
+    set k $fall
+    set x0 [expr {log([lindex $frequencies $k])}]
+    set x1 [expr {log([lindex $frequencies $k+1])}]
+    set x [interpolate [lindex $phases $k] [lindex $phases $k+1] $x0 $x1 -180.0]
+    set y0 [expr {log([lindex $magnitudes $k])}]
+    set y1 [expr {log([lindex $magnitudes $k+1])}]
+    set gain_margin [expr {-20.0 * [interpolate $x0 $x1 $y0 $y1 $x] / log(10.0)}]
+
+    return [dict create margin $margin crossover $crossover magnitude $magnitude phase $phase \
+        gain_margin $gain_margin]
 }
 
 proc main {arguments} {
@@ -298,6 +322,7 @@ proc main {arguments} {
         lappend figures [format "crossover_%s_mhz = %.2f" $mode [expr {[dict get $result crossover] / 1e6}]]
         lappend figures [format "loop_mag_%s = %.4f" $mode [dict get $result magnitude]]
         lappend figures [format "loop_phase_%s_deg = %.2f" $mode [dict get $result phase]]
+        lappend figures [format "gm_%s_db = %.2f" $mode [dict get $result gain_margin]]
     }
 
     # Print only once every figure exists

@@ -109,11 +109,45 @@ proc stab_falls {loop start stop} {
     return $falls
 }
 
+# Find the first fall of a loop's phase through -180 degrees
+#
+# Brackets it on a grid of 1000 points a decade and bisects in log frequency.
+# Returns an empty list where the phase stays above -180 degrees.
+proc stab_phase_fall {loop start stop} {
+    set count [expr {int(1000 * log10($stop / $start))}]
+    set previous $start
+    for {set k 1} {$k <= $count} {incr k} {
+        set frequency [expr {$start * pow($stop / $start, double($k) / $count)}]
+        if {[lindex [stab_polar $loop $previous] 1] > -180.0 && [lindex [stab_polar $loop $frequency] 1] <= -180.0} {
+            set low $previous
+            set high $frequency
+            for {set step 0} {$step < 60} {incr step} {
+                set middle [expr {sqrt($low * $high)}]
+                if {[lindex [stab_polar $loop $middle] 1] > -180.0} {
+                    set low $middle
+                } else {
+                    set high $middle
+                }
+            }
+            return [expr {sqrt($low * $high)}]
+        }
+        set previous $frequency
+    }
+    return {}
+}
+
+# Give a loop's gain margin in dB
+proc stab_gain_margin {loop} {
+    set fall [stab_phase_fall $loop 1e3 5e9]
+    expr {-20.0 * log10([lindex [stab_polar $loop $fall] 0])}
+}
+
 # Give a loop's expected figures for one mode
 #
 # Expected is a list of name, value and tolerance triples for expect_figures.
 # The tolerances cover interpolation between points 50 a decade. A factor of 2
-# in |T| moves the margin by more than 10 degrees, and a swapped sign by 180.
+# in |T| moves the margin by more than 10 degrees and the gain margin by 6 dB,
+# and a swapped sign moves the margin by 180 degrees.
 proc stab_expected {mode loop {crossover {}}} {
     if {$crossover eq {}} {
         set crossover [lindex [stab_falls $loop 1e3 5e9] end]
@@ -124,7 +158,8 @@ proc stab_expected {mode loop {crossover {}}} {
         pm_${mode}_deg $margin 0.05 \
         crossover_${mode}_mhz [expr {$crossover / 1e6}] 0.2 \
         loop_mag_${mode} $magnitude 0.001 \
-        loop_phase_${mode}_deg $phase 0.05
+        loop_phase_${mode}_deg $phase 0.05 \
+        gm_${mode}_db [stab_gain_margin $loop] 0.05
 }
 
 # Write one mode's two runs as the bench does
@@ -215,11 +250,12 @@ proc stab_text {text line} {
 }
 
 # Set the test loops
-set loop_60 [stab_loop 250e6 60.0 1e6]
-set loop_35 [stab_loop 180e6 35.0 2e6]
+# Give each two high poles, so that its phase falls through -180 degrees inside the sweep.
+set loop_60 [stab_loop 250e6 60.0 1e6 2]
+set loop_35 [stab_loop 180e6 35.0 2e6 2]
 
 # Dip |T| below 1 near 30 MHz, so that it falls through 1 twice.
-set loop_dip [stab_loop 300e6 50.0 1e6]
+set loop_dip [stab_loop 300e6 50.0 1e6 2]
 dict set loop_dip notches {30e6 5.0 0.25}
 
 # Measure the 60 degree loop in both modes
@@ -268,7 +304,7 @@ expect_figures "loopgain test mode at -20 degrees, three poles" loopgain.tcl [li
     [stab_expected test $loop_unstable 150e6]
 
 # Accept a phase of -34 degrees at the lowest frequency
-set loop_slow [stab_loop 250e6 60.0 1.5e3]
+set loop_slow [stab_loop 250e6 60.0 1.5e3 2]
 set folder [file join $scratch loopgain_slow]
 stab_write_both $folder $loop_60 $loop_slow
 expect_figures "loopgain test mode at -34 degrees at 1 kHz" loopgain.tcl [list $folder] \
@@ -281,6 +317,20 @@ set env(SIGNOFF_DIR) $folder
 expect_figures "loopgain from SIGNOFF_DIR" loopgain.tcl {} [concat \
     [stab_expected antenna $loop_60 250e6] [stab_expected test $loop_35 180e6]]
 unset env(SIGNOFF_DIR)
+
+# Check the gain margins built into the loops
+set fall [stab_phase_fall $loop_60 1e3 5e9]
+lassign [stab_polar $loop_60 $fall] magnitude phase
+expect_value "loopgain 60 degree loop, phase at its -180 degree point (degrees)" [format %.6f $phase] -180.0 1e-6
+expect_value "loopgain 60 degree loop, gain margin from two 926 MHz poles (dB)" \
+    [format %.4f [stab_gain_margin $loop_60]] 16.7974 0.001
+
+# Refuse a loop whose phase stays above -180 degrees
+set loop_two_poles [stab_loop 250e6 60.0 1e6 1]
+set folder [file join $scratch loopgain_two_poles]
+stab_write_both $folder $loop_60 $loop_two_poles
+expect_failure "loopgain test mode never at -180 degrees" loopgain.tcl [list $folder] \
+    {test: the phase of T does not fall through -180 degrees}
 
 # Compare with the open loop of the ideal ngspice case
 set ideal [file join $root tests cases loopgain_ideal]
@@ -301,7 +351,7 @@ if {[catch {open [file join $ideal expected.txt] r} channel]} {
     }
     close $channel
 }
-set tolerances {pm_%s_deg 0.05 crossover_%s_mhz 0.2 loop_mag_%s 0.002 loop_phase_%s_deg 0.05}
+set tolerances {pm_%s_deg 0.05 crossover_%s_mhz 0.2 loop_mag_%s 0.002 loop_phase_%s_deg 0.05 gm_%s_db 0.05}
 set triples {}
 foreach mode {antenna test} {
     foreach {pattern tolerance} $tolerances {
