@@ -3,11 +3,28 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := ac test stab noise im3 power func startup
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: test scripts signoff typical clean
+.PHONY: test scripts layout picture signoff typical clean
 
 # run what CI runs
-test: scripts signoff
+test: layout scripts signoff
+
+# draw the core
+layout: build/gds/molrodamp_core.gds
+
+build/gds/molrodamp_core.gds: $(wildcard layout/*.tcl) | build
+	@mkdir -p build/gds
+	@echo "== magic layout/molrodamp_core.tcl"
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/molrodamp_core.tcl < /dev/null > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
+	@grep -E "^(core|layout):" build/layout.log || true
+	@test -s $@ || { echo "layout: $@ was not written"; cat build/layout.log; exit 1; }
+
+# draw the layout picture for the documents
+picture: build/gds/molrodamp_core.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/molrodamp_core_layout.png
 
 # test the measurement scripts
 scripts:
@@ -37,6 +54,7 @@ typical:
 	@for bench in $(BENCHES); do \
 		signoff sim signoff/molrodamp.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
+	@signoff sim signoff/molrodamp_core.toml core --corner tt --samples 0
 
 clean:
 	rm -rf build spec

@@ -6,15 +6,27 @@
 * 3.6 mA at 6.5 uA/um holds the input in moderate inversion (gm 53 mS)
 * Keep the input at l=0.25, because at l=0.15 its output conductance at ff was three times that at ss
 * and carried A1, and with it the gain, 18 % over process.
-xinput s1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=560 l=0.25 nf=112 ad=81.2 as=82.65 pd=592.5 ps=603.1
-* cascode of the same width keeps the input's Cgd off node x
-xcascode x VBNC s1 VSS sky130_fd_pr__nfet_01v8 w=560 l=0.15 nf=112 ad=81.2 as=82.65 pd=592.5 ps=603.1
+* Draw the input, the x load and the replica as one common-centroid pair of rows of 5 um fingers,
+* the input in eight parts of 14 fingers, the load in six of 5 and the replica in three of 1.
+xinput_1 s1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=0.25 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
+xinput_2 s1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=0.25 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
+xinput_3 s1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=0.25 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
+xinput_4 s1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=0.25 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
+xinput_5 s1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=0.25 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
+xinput_6 s1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=0.25 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
+xinput_7 s1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=0.25 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
+xinput_8 s1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=0.25 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
 
 * x load
 * diode of the input's kind and length, 1.4 mA at 9 uA/um (gm 18 mS)
 * Degenerate the load by 24 ohm, because an undegenerated diode swings by a third of its current
 * and its square law then makes 10 MHz products that raise IM3. A1 is then about 4.2.
-xload x x ls VSS sky130_fd_pr__nfet_01v8 w=150 l=0.25 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3
+xload_1 x x ls VSS sky130_fd_pr__nfet_01v8 w=25 l=0.25 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xload_2 x x ls VSS sky130_fd_pr__nfet_01v8 w=25 l=0.25 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xload_3 x x ls VSS sky130_fd_pr__nfet_01v8 w=25 l=0.25 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xload_4 x x ls VSS sky130_fd_pr__nfet_01v8 w=25 l=0.25 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xload_5 x x ls VSS sky130_fd_pr__nfet_01v8 w=25 l=0.25 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xload_6 x x ls VSS sky130_fd_pr__nfet_01v8 w=25 l=0.25 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
 * Degenerate with ten res_high_po units of 237 ohm in parallel, each the replica's own unit.
 * Their resistor corner raises A1 where the cap corner lowers Cant/Cf, which narrows the gain's spread.
 xloaddeg1 ls VSS VSS sky130_fd_pr__res_high_po_5p73 l=2.9
@@ -28,42 +40,86 @@ xloaddeg8 ls VSS VSS sky130_fd_pr__res_high_po_5p73 l=2.9
 xloaddeg9 ls VSS VSS sky130_fd_pr__res_high_po_5p73 l=2.9
 xloaddeg10 ls VSS VSS sky130_fd_pr__res_high_po_5p73 l=2.9
 
+* array dummies, two fingers at each row end
+xinputdummy_1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.25 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xinputdummy_2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.25 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xinputdummy_3 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.25 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xinputdummy_4 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.25 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xinputdummy_5 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* input cascode
+* the input's width keeps its Cgd off node x
+xcascode x VBNC s1 VSS sky130_fd_pr__nfet_01v8 w=560 l=0.15 nf=112 ad=92.4 as=93.85 pd=596.96 ps=607.54
+
 * input-stage current source
 * 98 units of 50 uA feed the input (3.6 mA) and the load (1.4 mA), long and strongly inverted for low gm
-xsource p1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=490 l=0.5 nf=98 ad=71.05 as=72.5 pd=518.4 ps=529
-xsourcecascode x VBPC p1 VDD sky130_fd_pr__pfet_01v8 w=490 l=0.15 nf=98 ad=71.05 as=72.5 pd=518.4 ps=529
+xsource_1 p1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+xsource_2 p1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=125 l=0.5 nf=25 ad=18.85 as=18.85 pd=137.54 ps=137.54
+xsource_3 p1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=125 l=0.5 nf=25 ad=18.85 as=18.85 pd=137.54 ps=137.54
+xsource_4 p1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+xsourcecascode_1 x VBPC p1 VDD sky130_fd_pr__pfet_01v8 w=35 l=0.15 nf=7 ad=6.5 as=6.5 pd=42.6 ps=42.6
+xsourcecascode_2 x VBPC p1 VDD sky130_fd_pr__pfet_01v8 w=210 l=0.15 nf=42 ad=34.65 as=36.1 pd=223.86 ps=234.44
+xsourcecascode_3 x VBPC p1 VDD sky130_fd_pr__pfet_01v8 w=210 l=0.15 nf=42 ad=34.65 as=36.1 pd=223.86 ps=234.44
+xsourcecascode_4 x VBPC p1 VDD sky130_fd_pr__pfet_01v8 w=35 l=0.15 nf=7 ad=6.5 as=6.5 pd=42.6 ps=42.6
 
 * VREF replica
 * 3 units into a tenth-size copy of the load give the level of x at the designed split
-xreplicasource p2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xreplicacascode r VBPC p2 VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xreplica r r rs VSS sky130_fd_pr__nfet_01v8 w=15 l=0.25 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
-* one degeneration unit, ten times the load's 24 ohm
+* Spread the replica's source units through the source row, each cascode under its source.
+xreplicasource_1 p2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xreplicasource_2 p2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xreplicasource_3 p2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xreplicacascode_1 r VBPC p2 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xreplicacascode_2 r VBPC p2 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xreplicacascode_3 r VBPC p2 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xreplica_1 r r rs VSS sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xreplica_2 r r rs VSS sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xreplica_3 r r rs VSS sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* one degeneration unit, ten times the load's 24 ohm, in the middle of the load's units
 xreplicadeg rs VSS VSS sky130_fd_pr__res_high_po_5p73 l=2.9
 
 * VREF filter
 * 7.9 kohm and 10 pF keep the replica's noise out of the band
 xvreffilter r vref VSS sky130_fd_pr__res_high_po_0p35 l=7
 * Hold VREF with 10 pF, because the pair's 1.7 pF of gate would otherwise drag it after the tail node.
-xvrefcap VSS vref VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=2 nf=60 ad=87 as=89.9 pd=617.4 ps=638
+xvrefcap_1 VSS vref VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=2 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28
+xvrefcap_2 VSS vref VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=2 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28
 
 * second stage tail
 * 2.7 mA at 0.75 uA/um keeps Vdsat near 0.11 V, well inside the headroom above the pair at slow_cold
-xtaila t VBT VDD VDD sky130_fd_pr__pfet_01v8 w=900 l=0.5 nf=90 ad=130.5 as=133.4 pd=926.1 ps=946.7
-xtailb t VBT VDD VDD sky130_fd_pr__pfet_01v8 w=900 l=0.5 nf=90 ad=130.5 as=133.4 pd=926.1 ps=946.7
-xtailc t VBT VDD VDD sky130_fd_pr__pfet_01v8 w=900 l=0.5 nf=90 ad=130.5 as=133.4 pd=926.1 ps=946.7
-xtaild t VBT VDD VDD sky130_fd_pr__pfet_01v8 w=900 l=0.5 nf=90 ad=130.5 as=133.4 pd=926.1 ps=946.7
+* Each of the four tail devices is two units of 45 fingers of 10 um, one in each tail row.
+xtaila_1 t VBT VDD VDD sky130_fd_pr__pfet_01v8 w=450 l=0.5 nf=45 ad=66.7 as=66.7 pd=473.34 ps=473.34
+xtaila_2 t VBT VDD VDD sky130_fd_pr__pfet_01v8 w=450 l=0.5 nf=45 ad=66.7 as=66.7 pd=473.34 ps=473.34
+xtailb_1 t VBT VDD VDD sky130_fd_pr__pfet_01v8 w=450 l=0.5 nf=45 ad=66.7 as=66.7 pd=473.34 ps=473.34
+xtailb_2 t VBT VDD VDD sky130_fd_pr__pfet_01v8 w=450 l=0.5 nf=45 ad=66.7 as=66.7 pd=473.34 ps=473.34
+xtailc_1 t VBT VDD VDD sky130_fd_pr__pfet_01v8 w=450 l=0.5 nf=45 ad=66.7 as=66.7 pd=473.34 ps=473.34
+xtailc_2 t VBT VDD VDD sky130_fd_pr__pfet_01v8 w=450 l=0.5 nf=45 ad=66.7 as=66.7 pd=473.34 ps=473.34
+xtaild_1 t VBT VDD VDD sky130_fd_pr__pfet_01v8 w=450 l=0.5 nf=45 ad=66.7 as=66.7 pd=473.34 ps=473.34
+xtaild_2 t VBT VDD VDD sky130_fd_pr__pfet_01v8 w=450 l=0.5 nf=45 ad=66.7 as=66.7 pd=473.34 ps=473.34
 
 * pfet pair
 * lvt devices with their well on the tail node leave room for the tail
-* 1.5 uA/um (gm 14 mS each) lowers Vsg for the tail and raises gm, so x swings less
-xpairx da x t t sky130_fd_pr__pfet_01v8_lvt w=900 l=0.5 nf=180 ad=130.5 as=131.9 pd=952.2 ps=962.8
-xpairref AOUT vref t t sky130_fd_pr__pfet_01v8_lvt w=900 l=0.5 nf=180 ad=130.5 as=131.9 pd=952.2 ps=962.8
+* 1.5 uA/um (gm 13 mS each) lowers Vsg for the tail and raises gm, so x swings less
+* Interleave each half as four units of 45 fingers, A B B A in both rows.
+xpairx_1 da x t t sky130_fd_pr__pfet_01v8_lvt w=225 l=0.5 nf=45 ad=33.35 as=33.35 pd=243.34 ps=243.34
+xpairx_2 da x t t sky130_fd_pr__pfet_01v8_lvt w=225 l=0.5 nf=45 ad=33.35 as=33.35 pd=243.34 ps=243.34
+xpairx_3 da x t t sky130_fd_pr__pfet_01v8_lvt w=225 l=0.5 nf=45 ad=33.35 as=33.35 pd=243.34 ps=243.34
+xpairx_4 da x t t sky130_fd_pr__pfet_01v8_lvt w=225 l=0.5 nf=45 ad=33.35 as=33.35 pd=243.34 ps=243.34
+xpairref_1 AOUT vref t t sky130_fd_pr__pfet_01v8_lvt w=225 l=0.5 nf=45 ad=33.35 as=33.35 pd=243.34 ps=243.34
+xpairref_2 AOUT vref t t sky130_fd_pr__pfet_01v8_lvt w=225 l=0.5 nf=45 ad=33.35 as=33.35 pd=243.34 ps=243.34
+xpairref_3 AOUT vref t t sky130_fd_pr__pfet_01v8_lvt w=225 l=0.5 nf=45 ad=33.35 as=33.35 pd=243.34 ps=243.34
+xpairref_4 AOUT vref t t sky130_fd_pr__pfet_01v8_lvt w=225 l=0.5 nf=45 ad=33.35 as=33.35 pd=243.34 ps=243.34
 
 * nfet mirror load
 * 17 uA/um keeps the mirror's gm, and so its noise, below the pair's, and its Vgs low enough for the pair
-xmirrordiode da da VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-xmirrorout AOUT da VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+* four units of 4 fingers a side, ABBA about the AOUT strap
+xmirrordiode_1 da da VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=4.35 as=2.9 pd=31.74 ps=21.16
+xmirrordiode_2 da da VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=4.35 as=2.9 pd=31.74 ps=21.16
+xmirrordiode_3 da da VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=4.35 as=2.9 pd=31.74 ps=21.16
+xmirrordiode_4 da da VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=4.35 as=2.9 pd=31.74 ps=21.16
+xmirrorout_1 AOUT da VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=4.35 as=2.9 pd=31.74 ps=21.16
+xmirrorout_2 AOUT da VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=4.35 as=2.9 pd=31.74 ps=21.16
+xmirrorout_3 AOUT da VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=4.35 as=2.9 pd=31.74 ps=21.16
+xmirrorout_4 AOUT da VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=4.35 as=2.9 pd=31.74 ps=21.16
 
 * feedback
 * Cf of 0.22 pF sets the gain against the 4 pF antenna through the loop's complex T
@@ -94,12 +150,7 @@ xpullup IN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=7 nf=1 ad=0.1218 as=0.12
 xrz AOUT OUT VSS sky130_fd_pr__res_high_po_5p73 l=2.24
 
 * local decoupling
-xdecap VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=4 nf=20 ad=29 as=31.9 pd=211.6 ps=232.8
-
-* estimated wire loads
-cwirein IN VSS 50f
-cwirex x VSS 30f
-cwireaout AOUT VSS 50f
-cwireout OUT VSS 30f
+xdecap_1 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=4 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xdecap_2 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=4 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 
 .ends molrodamp_core

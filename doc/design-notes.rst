@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note is a failure met while building the first cut, with its cause and the fix. Figures are from the schematic, through ``signoff sim signoff/molrodamp.toml BENCH --corner CORNER`` or plain ngspice decks of the same circuit, unless a note says otherwise.
+Each note is a failure met while building the amplifier, with its cause and the fix. Figures are from the schematic, through ``signoff sim signoff/molrodamp.toml BENCH --corner CORNER`` or plain ngspice decks of the same circuit, unless a note says otherwise.
 
 Loop gain too low in the first core
 -----------------------------------
@@ -67,3 +67,45 @@ In ngspice 45 a B source's ``v(x)^3`` gives \|x\|^3, so a cubic term written tha
 A switch's on-resistance read as 1/gds is about 15 % low, because the kit adds source and drain resistance outside gds. The test path's switch resistances were measured by forcing a current.
 
 Tcl's expr reads a number with a leading zero as octal. The waveform reader converts each field with scan, and a test covers it.
+
+Gain below the limit at ff with res and cap high
+------------------------------------------------
+
+The first cut gave 7.96 V/V at ff, 1.75 V and 70 C with res and cap high, and 11.53 V/V with a test ratio of 0.940 at ss, 1.75 V and 0 C with res and cap low. The cap corner alone spreads Cant/Cf by 1.29, and a loop gain near unity returns only about half of that. The rest of the spread came from process. Probe runs that print A1 and A2 at 207 MHz at eleven corners showed A1 at 3.7 at ff and 4.3 at ss with the ratio of the two devices' gm the same at both. The input device at l=0.15 had an output conductance of 8.1 mS at ff against 3.2 mS at ss, and the x load 1.5 mS against 0.7 mS. Both shunted node x, and the input's also lost part of its current into the cascode's source.
+
+The fix lengthens the input, the load and the replica to l=0.25 and raises the input's Vds from 0.28 V to 0.41 V (the VBNC replica's shift resistor). Over fifteen corners, the locked four, the three project corners and eight crossings run once outside CI, the gain then spans 8.94 to 11.32 V/V (a ratio of 1.27) where it spanned 7.84 to 11.39 (1.45) before. The price is noise: the longer input adds gate capacitance, and the noise at slow rose from 16.1 to 17.7 nV/rtHz.
+
+These attempts on the schematic came first. The first row was run at the configuration's seven corners, the second at five of them (tt, slow_cold, fast_hot and the two crossings that failed), and the rest at all fifteen, through a copy of the configuration with the crossings added as corners:
+
+========================================================  ================  ======
+degeneration and input                                    gain (V/V)        ratio
+========================================================  ================  ======
+res_generic_po, 24 ohm, first cut                         7.96 to 11.53     1.45
+triode nfet units, gate on VDD                            8.67 to 12.80     1.48
+triode nfet units, gate on x, l=0.5                       8.36 to 12.16     1.45
+res_high_po units, 24 ohm                                 7.84 to 11.39     1.45
+the same, input Vds 0.41 V                                8.04 to 11.51     1.43
+the same, input l=0.25                                    8.35 to 10.56     1.27
+the same, load and replica l=0.25 (built)                 8.94 to 11.32     1.27
+========================================================  ================  ======
+
+Degeneration that could not be drawn
+------------------------------------
+
+The first cut degenerated the x load with a 2 x 1 um res_generic_po. That is shorter than the generator's 1.65 um minimum, its model has no term for its two poly contacts (152 ohm each in the extraction rules), and its mismatch sigma is 8.5 %. Under 10 seeds at tt the gain spanned 9.61 to 10.83 V/V (sigma 4.8 %). The degeneration is now ten res_high_po_5p73 units of 237 ohm in parallel, and the replica has one unit of the same size. Their heads are in the model, and each unit's area (5.73 x 2.9 um) brings the gain's sigma under mismatch to 1.1 % at tt (10 seeds, ``signoff run``, row gain_207_sigma). A triode nfet of the load's kind was tried first and matches better still, but its resistance follows process against the input's gm and gave the wider spread in the table above. A poly unit's resistance follows the res corner, which the kit pairs with the cap corner, and so raises A1 where a high MIM lowers Cant/Cf.
+
+Test ratio outside the schematic target at the cap-high corners
+---------------------------------------------------------------
+
+The plan asks for a test ratio of 0.93 to 1.07 on the schematic, inside the specification's limit of 0.9 to 1.1. The ratio sits near 1.08 at every corner with res and cap high and near 0.94 at every corner with res and cap low. A 1 pF MIM moves by +12.4 % and -11.8 % over the cap corners, and the test mode's feedback factor moves against it by about 8 %, which the loop returns with the factor Re(1/(1+L)). Three attempts were run over the fifteen corners:
+
+==============================================================  ================
+attempt                                                         ratio
+==============================================================  ================
+first cut (\|L\| 0.88 at tt)                                     0.949 to 1.086
+input and load at l=0.25 (built, \|L\| 0.88 at tt)               0.939 to 1.087
+tail cut to 2 mA (\|L\| 0.74 at tt)                              0.947 to 1.082
+x load widened to 250 um (\|L\| 1.02 at slow_cold)               0.944 to 1.084
+==============================================================  ================
+
+A lower loop gain barely moves the ratio, because its phase at 207 MHz moves later with it and Re(1/(1+L)) stays near 0.55. The 2 mA tail would also break the plan's rule of at least 2.5 mA for IM3. The target is missed on the schematic, with a best of 1.082, while the specification's limit holds at every corner. The ratio's spread (1.087 over 0.939, or 1.158) is just wider than the target's 1.07 over 0.93 (1.151), so no centring alone can meet it either.
