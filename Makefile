@@ -12,8 +12,8 @@ PYTHON_EXE ?= python3
 # run what CI runs
 test: layout scripts signoff
 
-# draw the core
-layout: build/gds/molrodamp_core.gds
+# draw the core, extract it and merge its fingers
+layout: build/extracted/molrodamp_core_merged.spice
 
 build/gds/molrodamp_core.gds: $(wildcard layout/*.tcl) | build
 	@mkdir -p build/gds
@@ -21,6 +21,11 @@ build/gds/molrodamp_core.gds: $(wildcard layout/*.tcl) | build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/molrodamp_core.tcl < /dev/null > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
 	@grep -E "^(core|layout):" build/layout.log || true
 	@test -s $@ || { echo "layout: $@ was not written"; cat build/layout.log; exit 1; }
+
+build/extracted/molrodamp_core_merged.spice: build/gds/molrodamp_core.gds scripts/merge_fingers.tcl
+	@echo "== signoff extract molrodamp_core"
+	signoff extract -D merged= signoff/molrodamp_core.toml molrodamp_core
+	tclsh scripts/merge_fingers.tcl build/extracted/molrodamp_core.spice $@
 
 # draw the layout picture for the documents
 picture: build/gds/molrodamp_core.gds

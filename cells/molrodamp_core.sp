@@ -123,7 +123,7 @@ xmirrorout_4 AOUT da VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=4.35 as=
 
 * feedback
 * Cf of 0.22 pF sets the gain against the 4 pF antenna through the loop's complex T
-xcf FB IN sky130_fd_pr__cap_mim_m3_1 w=10 l=11
+xcf FB IN sky130_fd_pr__cap_mim_m3_1 w=10 l=9.5
 * Rf as sixteen equal segments, 300 kohm with their heads, sets the DC level with its corner near 2.4 MHz
 xrf1 FB rf1 VSS sky130_fd_pr__res_high_po_0p35 l=19.15
 xrf2 rf1 rf2 VSS sky130_fd_pr__res_high_po_0p35 l=19.15

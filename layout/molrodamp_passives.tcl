@@ -48,7 +48,7 @@ proc molrodamp_passives_draw {x y} {
     apply $place $x $y sky130_fd_pr__pfet_01v8 xpullup $pullup_x $pullup_y \
         {w 0.42 l 7 nf 1 topc 0 botc 1 viagt 100}
     # Mirror Cf so that its bottom-plate via strip lies on the IN side
-    apply $place $x $y sky130_fd_pr__cap_mim_m3_1 xcf $cf_x $cf_y {w 10 l 11} 1
+    apply $place $x $y sky130_fd_pr__cap_mim_m3_1 xcf $cf_x $cf_y {w 10 l 9.5} 1
     # Place Rz and the VREF filter
     apply $place $x $y sky130_fd_pr__res_high_po_5p73 xrz $rz_x $rz_y \
         {l 2.24 viagb 100}
@@ -131,7 +131,7 @@ proc molrodamp_passives_draw {x y} {
     apply $paint $x $y via1 6.2 32.2 7.0 32.8
 
     # Bring Cf's top plate down to the FB strap through m4, m3 and m2
-    apply $paint $x $y m4 25.9 13.3 27.9 17.0
+    apply $paint $x $y m4 25.9 13.3 27.9 18.5
     apply $paint $x $y m3 25.9 11.0 27.9 14.7
     apply $paint $x $y via3 26.2 13.6 27.6 14.4
     apply $paint $x $y via2 26.2 11.3 27.6 12.1
