@@ -6,11 +6,11 @@ This page describes the amplifier as it is built. It follows the project's first
 Loop
 ----
 
-The antenna drives RFIN directly. The input stage is a cascoded common-source nfet_01v8 (w=560, l=0.15) at 3.6 mA and about 6.5 uA/um, in moderate inversion. It drives node x, which is loaded by a diode-connected nfet of the same kind (w=150, 1.4 mA) with 24 ohm of source degeneration, so the first stage has a flat gain A1 of about 3.9 with its pole near 1.2 GHz. A pfet current source of 98 cascoded units feeds the input and the load.
+The antenna drives RFIN directly. The input stage is a cascoded common-source nfet_01v8 (w=560, l=0.25) at 3.6 mA and about 6.5 uA/um, in moderate inversion, with its drain held at about 0.41 V by the cascode. It drives node x, which is loaded by a diode-connected nfet of the same kind and length (w=150, 1.4 mA) with 24 ohm of source degeneration, so the first stage has a flat gain A1 of about 4.2 with its pole near 1.2 GHz. The degeneration is ten res_high_po units of 237 ohm in parallel. A pfet current source of 98 cascoded units feeds the input and the load.
 
-The second stage is a pfet_01v8_lvt differential pair (w=900, l=0.5 each, wells on the tail) with an nfet_01v8 mirror load and a 2.7 mA tail at 0.75 uA/um. One input is x. The other, VREF, comes from a tenth-size replica of the degenerated load, fed from the same pfet units, filtered by 7.9 kohm and held by a 10 pF MOS capacitor. AOUT, the second stage's output, is the only node that integrates in the band, and the second stage's gain at 207 MHz is about 5.6 at tt.
+The second stage is a pfet_01v8_lvt differential pair (w=900, l=0.5 each, wells on the tail) with an nfet_01v8 mirror load and a 2.7 mA tail at 0.75 uA/um. One input is x. The other, VREF, comes from a tenth-size replica of the degenerated load with one degeneration unit, fed from the same pfet units, filtered by 7.9 kohm and held by a 10 pF MOS capacitor. AOUT, the second stage's output, is the only node that integrates in the band, and the second stage's gain at 207 MHz is about 5 at tt.
 
-Cf (0.22 pF MIM) and Rf (320 kohm res_high_po) return from FB to RFIN, and FB is AOUT at the top level. Rz (200 ohm) feeds OUT and the 1 pF ADC. A 0.4 uA pull-up into RFIN sets AOUT about 0.14 V below the input's Vgs.
+Cf (a 10 x 9.5 um MIM, about 0.2 pF) and Rf (sixteen res_high_po segments, 300 kohm) return from FB to RFIN, and FB is AOUT at the top level. Rz (200 ohm) feeds OUT and the 1 pF ADC. A 0.4 uA pull-up into RFIN sets AOUT about 0.14 V below the input's Vgs.
 
 With beta = Cf/(Cf + Cant + Cin + Cpar) and L = beta A, the gain is
 
@@ -59,6 +59,61 @@ Rf bias sink, output near 0.9 V           A 0.4 uA pull-up, output near 0.65 V. 
                                           resistance and the loop gain.
 VBF bias line                             Removed with the sink.
 Cf of about 0.3 pF                        0.22 pF, sized from the loop's complex T at tt.
-input device gm about 55 mS at slow       54 mS at tt and 51 mS at slow, at 3.6 mA, to keep the power near
-                                          15 mW.
+input device gm about 55 mS at slow       53 mS at tt, at 3.6 mA, to keep the power near 15 mW.
+input array at l=0.15                     The input, the x load and the replica at l=0.25. At l=0.15 the
+                                          input's and the load's output conductance at ff was two to three
+                                          times that at ss, which carried A1 and the gain 18 % over process,
+                                          and a crossing of ff with res and cap high gave 7.96 V/V.
+input drain near 0.26 V                   0.41 V, set by the VBNC replica, for the same reason.
+degeneration of the first cut             Ten res_high_po_5p73 units of 237 ohm in parallel for the load and
+(res_generic_po, 24 ohm)                  one for the replica. The first cut's resistor was shorter than the
+                                          generator draws, had no contact term in its model and an 8.5 %
+                                          mismatch sigma. A res_high_po unit follows the res corner, which the
+                                          kit pairs with the cap corner, and so raises A1 where a high MIM
+                                          lowers Cant/Cf.
+Cf sized at tt on the schematic           10 x 9.5 um, trimmed once on the extracted core, whose wiring
+                                          lowered the gain by about 5 %.
 ========================================  ======================================================================
+
+Layout
+------
+
+The core is one cell, drawn by layout/molrodamp_core.tcl from three groups, each a Tcl procedure in its own file that places the kit's device generators and draws straight wires. The picture doc/molrodamp_core_layout.png is made by ``make picture`` from the GDS that ``make layout`` writes. The cell is 349 x 122 um.
+
+.. image:: molrodamp_core_layout.png
+
+==================  ==============================================================================
+group               contents and arrangement
+==================  ==============================================================================
+input array         The input, the x load and the replica as one common-centroid pair of rows of
+(left)              5 um fingers at l=0.25, with two dummy fingers at each row end. The input is
+                    eight parts of 14 fingers, the load six of 5 and the replica three of 1, so that
+                    each has half its fingers in each row about the array's centre. The nfet
+                    cascode is one row above, the eleven degeneration units one row below with the
+                    replica's unit in the middle, and the 101 pfet source units with their
+                    cascodes sit at the top in one VDD well, the replica's units near a quarter,
+                    a half and three quarters of the row.
+second stage        The tail as eight units of 45 fingers of 10 um in one VDD well, the lvt pair
+(upper right)       as A B B A in two rows of 45-finger units in its own well on the tail node,
+                    3 um from the VDD well, and the mirror ABBA on each side of the AOUT strap.
+passives            Rf's sixteen straight segments with the pull-up, Cf, Rz, the VREF filter and
+(lower right)       its 10 pF MOS capacitor, and the decoupling. Cf and Rz lie right under the
+                    pair's output, which drops to them on m4.
+==================  ==============================================================================
+
+Inside the groups the wiring uses li, m1 and m2 (m3 and m4 only at Cf). Between the groups it runs on m3 and m4 in a 14 um channel and a 14 um gap. IN runs on its own m3 track under the second stage, apart from x, which crosses the channel on m3 at the level of the pair. The rails and the wires that carry DC have at least 1 um of width for each mA.
+
+=========  ==========  ==============================================
+net        current     narrowest metal
+=========  ==========  ==============================================
+x          5 mA        5.5 um strap, 5 um m3 across the channel
+p1         5 mA        2.3 um m2 band
+s1         3.6 mA      2.3 um m2 band
+t          2.7 mA      two 1.93 um corridors of 1.35 mA each
+AOUT       1.35 mA     1.93 um corridor, 3 um strap and m4 drop
+VDD, VSS   about 8 mA  6.5 um straps in the input array, 5 um in the
+                       second stage, a 5 um m2 bridge and a 4 um m3
+                       bar between them
+=========  ==========  ==============================================
+
+Every port is labelled on metal in the top cell, and AOUT and FB are two pins. The extraction is capacitance only, so the rails are ideal in every simulation and supply coupling is not judged.

@@ -109,3 +109,44 @@ x load widened to 250 um (\|L\| 1.02 at slow_cold)               0.944 to 1.084
 ==============================================================  ================
 
 A lower loop gain barely moves the ratio, because its phase at 207 MHz moves later with it and Re(1/(1+L)) stays near 0.55. The 2 mA tail would also break the plan's rule of at least 2.5 mA for IM3. The target is missed on the schematic, with a best of 1.082, while the specification's limit holds at every corner. The ratio's spread (1.087 over 0.939, or 1.158) is just wider than the target's 1.07 over 0.93 (1.151), so no centring alone can meet it either.
+
+Gain lost to the drawn core's wiring
+------------------------------------
+
+The first extraction of the drawn core, with Cf at 10 x 11 um, gave 8.50 to 10.53 V/V over the seven corners, against 8.94 to 11.32 V/V on the schematic, and 8.35 V/V for the lowest of ten mismatch seeds at ff_hot_high. ``signoff extract`` showed 532 fF of wiring on node x, most of it between the interleaved columns of the input array (119 fF to s1, 99 fF to p1) and the pair's fingers (105 fF to t). AOUT carries 248 fF, 154 fF of it to t in the pair's corridors. RFIN carries 118 fF, and 10.6 fF of that lies across Cf's own plates, which the MIM model leaves out, so Cf grows by about 5 %. Cf was trimmed to 10 x 9.5 um on the extracted netlist, which gives 9.04 to 11.17 V/V. The schematic now carries no wiring and gives 9.87 to 12.43 V/V, so it passes the 12 V/V limit at fast and ss_cold_low, and it is kept only for comparison.
+
+Moves of more than 2 % between the schematic and the extracted core
+--------------------------------------------------------------------
+
+Every figure here is from ``signoff run signoff/molrodamp.toml`` on the extracted core against ``signoff sim ... --schematic`` with the same Cf. The gain falls by 8 to 11 % at every corner and the transient gains with it, for the wiring above. The loop gain at 207 MHz falls by about 13 % at tt, and so the phase margins move by up to 2.3 degrees. Noise at slow falls from 19.1 to 18.2 nV/rtHz with the gain. IM3 at slow improves from -57.7 to -60.5 dBc, with the fundamental at OUT 8 % smaller. The test ratio and the start-up time move by less than 1 % and 2 %.
+
+Start-up bench too slow on the extracted core
+---------------------------------------------
+
+Magic writes each finger as a device of its own, 1301 MOS devices against 96 instances in the schematic. The start-up bench runs 4.2 us at a 20 ps step, and on that netlist it took about 20 minutes of one core at each corner, while a coarser step did not help because the step is set by the circuit. The build now merges the fingers of each group (same nets, width and length) into one device of nf fingers with the summed junctions and keeps every capacitor, and both configurations simulate that netlist through signoff's ``extracted`` key. The whole amplifier's configuration then takes about 70 s on 8 cores. Against Magic's own netlist the merged one gives a gain within 0.4 % at five corners, because the kit's threshold corner term uses the instance's total width.
+
+Drawing failures
+----------------
+
+The three groups and the top cell were drawn with the kit's generators and checked with ``signoff run signoff/molrodamp_core.toml --only drc,lvs``, each group first on its own. These were the failures on the way.
+
+============================================  ==================================================================
+failure                                       cause and fix
+============================================  ==================================================================
+vias off the l=0.15 cascode columns           The generator snaps the gate to the 5 nm grid and draws those
+(m1.2, via.5a)                                fingers 0.48 um apart, not 0.475. The pitch is now read from a
+                                              generated cell.
+m1 short of via1 at 1768 places (via.5a)      A 0.26 um via1 on a 0.23 um column. Each column via gets m1 of
+                                              the via's width.
+p1 in four pieces, p2 in three (LVS)          The m2 islands that carry p2 cut the p1 band. m1 bridges join p1
+                                              past each replica column, and an m1 link joins the p2 drains.
+m2 wider than 3 um at 0.2 um (met2.3b)        The tail's source and drain bars. They are now 0.3 um apart.
+m1 wider than 3 um at 0.16 um (met1.3b)       A solid m1 block over the decoupling gates. The gates reach VDD
+                                              through their own bars and an m2 riser.
+overlapping ring contacts (mcon.1, mcon.2)    Guard-ring metal over two whole sides of a MOS capacitor row.
+                                              It now covers 90 % of each side.
+Cf's top plate open after the trim (LVS)      The m4 stub to FB ended below the smaller MIM. It now reaches
+                                              1.25 um into the plate.
+vias painted to the metal's edge              A via painted over a whole overlap has no enclosure. Every via of
+                                              the top cell is inset by 0.15 um.
+============================================  ==================================================================

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first plan was reviewed before any design work by reviewers who had no part in it and worked concrete cases by hand. A second set of cases came later from reading the plan and the specification. After the first cut departed from the plan (see the molrodamp architecture page, section Departures from the first plan), a reviewer who had no part in the design got only the specification, the first plan and that page, and worked the departures through by hand with single-device runs of the kit's models. The table keeps each fault, the fix, and the run that covers it. "Passes" means that the run exists and its figure meets the limit on the schematic. No layout is drawn yet, so no run is on an extracted netlist.
+The first plan was reviewed before any design work by reviewers who had no part in it and worked concrete cases by hand. A second set of cases came later from reading the plan and the specification. After the first cut departed from the plan (see the molrodamp architecture page, section Departures from the first plan), a reviewer who had no part in the design got only the specification, the first plan and that page, and worked the departures through by hand with single-device runs of the kit's models. The first cut itself was then reviewed from its netlists, decks and run folders, with runs on scratch copies. The table keeps each fault, the fix, and the run that covers it. "Passes" means that the run exists and its figure meets the limit. Since the core is drawn, every row runs on the extracted core (with the bias block and the test path as schematics), and the figures below are from there unless a line says schematic.
 
 .. list-table::
    :header-rows: 1
@@ -14,15 +14,15 @@ The first plan was reviewed before any design work by reviewers who had no part 
    * - Two integrating nodes in the band (x behind a current-source load, and AOUT). At \|L\| of 1.35 the phase margin is 7 to 24 degrees and flatness reaches -4 and +5 dB.
      - blocker
      - Node x is low impedance, loaded by a diode of the input's kind, so AOUT alone integrates in the band.
-     - stab at every corner in both modes prints \|L\| and its phase at 207 MHz. Passes: phase margin 99.8 degrees at worst, loop phase -73 to -79 degrees. ac flatness passes within 0.8 dB. noise at slow passes at 16.1 nV/rtHz.
+     - stab at every corner in both modes prints \|L\| and its phase at 207 MHz. Passes: phase margin 102.1 degrees at worst, loop phase -79 to -85 degrees, gain margin 21.4 dB at worst. ac flatness passes within 0.71 dB. noise at slow passes at 18.2 nV/rtHz.
    * - A loop-gain window of 1.2 to 1.5 leaves the test ratio no margin over the MIM spread (1.10 at slow_cold, 0.90 at fast).
      - blocker
      - \|L(207 MHz)\| of 0.8 to 1.0 at tt with phase no later than -95 degrees, INJ switch at most 25 ohm at slow, test gain taken from the TEST pin's voltage, floating plates counted in normal mode.
-     - test at every corner and 10 mismatch seeds. Passes the 0.9 to 1.1 limit: 0.949 to 1.086 over the corners and fast_hot, and 1.008 to 1.010 under mismatch. Misses the 0.93 to 1.07 schematic target at slow (1.078) and slow_cold (1.086). The crossing of ff with res and cap high, run once outside CI, gives 1.081.
+     - test at every corner and 10 mismatch seeds. Passes the 0.9 to 1.1 limit: 0.948 to 1.080 over the seven corners, and 1.0097 to 1.0107 under mismatch. Misses the 0.93 to 1.07 target at slow (1.072), slow_cold (1.080) and ff_hot_high (1.070), after three recorded attempts (design notes, and signoff/pending). The crossing of ff at 0 C with res and cap high, run once outside CI, gives 1.081.
    * - Cf sized for T = 0.8 at -90 degrees gives a gain of 14.2 at tt.
      - blocker
      - Cf sized from the loop's complex T.
-     - ac at tt. Passes: 10.17.
+     - ac at tt. Passes: 10.31.
    * - The loop probe has no place to go while AOUT and FB are inside the core.
      - blocker
      - AOUT and FB are separate core pins, one net in molrodamp.sp. The stab deck wires the leaf blocks itself.
@@ -38,7 +38,7 @@ The first plan was reviewed before any design work by reviewers who had no part 
    * - The IM3 budget added products of the same tones as powers.
      - minor
      - Budget in amplitude, tail of at least 2.5 mA.
-     - im3 at slow. Passes: -58.7 dBc. Runs at the other corners and at the fast, hot, low-supply crossing give -55.2 to -61.4 dBc. The extracted run waits for the layout.
+     - im3 at slow. Passes: -60.5 dBc. On the first cut's schematic, runs at the other corners and at the fast, hot, low-supply crossing gave -55.2 to -61.4 dBc. They were not run again on the extracted core.
    * - The settle count is sized without the charge that power-up leaves on the floating test capacitors.
      - major
      - The mode bench starts from a supply ramp with the antenna open and raises test_en soon after, at slow_cold with the 50 MHz clock, and the settle count is sized from that run.
@@ -46,11 +46,11 @@ The first plan was reviewed before any design work by reviewers who had no part 
    * - The start-up row passes an amplifier that never starts, because a settling time measured against the run's own end level accepts a stuck output.
      - major
      - Settling is measured against OUT from a separate operating point, and a drift before the tone counts as never settled. A 207 MHz tone after the ramp must show a gain of 8 to 12 (row startup_gain).
-     - startup at every corner and fast_hot. Passes: 1.74 to 2.06 us, and a gain of 8.29 to 10.26 after the ramp.
+     - startup at every corner. Passes: 1.65 to 2.27 us, and a gain of 9.01 to 11.16 after the ramp.
    * - Degenerating the x load with poly carries the resistor corner into A1, which the specification pairs with the cap corner, so \|L\| spreads by about 2.4 over the corners. The gain at the fast, hot, low-supply crossing falls toward 8 V/V and the test ratio at slow_cold passes 1.07.
      - minor
      - Less degeneration (49 to 24 ohm), a 10 pF VREF capacitor and a wider input. The suggested triode-nfet degeneration was not tried.
-     - The crossing, run on the schematic, gave 7.46 V/V before the fix and 8.34 V/V after it, and is now the project's corner fast_hot in every row. The test ratio at slow_cold is still 1.086 against the 1.07 target.
+     - The crossing, run on the schematic, gave 7.46 V/V before the fix and 8.34 V/V after it, and is now the project's corner fast_hot in every row (9.43 V/V on the extracted core). The degeneration is now made of res_high_po units (see the findings below), and the test ratio at slow_cold is still 1.080 against the 1.07 target.
    * - The tail without a cascode is squeezed at slow_cold, where the degeneration's drop raises x by about 70 mV. The tail has 0.18 V against the 0.19 V that its Vdsat and 50 mV need.
      - minor
      - Tail widened to 0.75 uA/um (four 900 um parts), with its bias reference at the same density.
@@ -67,3 +67,27 @@ The first plan was reviewed before any design work by reviewers who had no part 
      - minor
      - Both are now in the departures table.
      - Not a run.
+   * - A crossing fails the gain limit. ff, 1.75 V, 70 C with res and cap high gave 7.96 V/V on the schematic, and ss, 1.75 V, 0 C with res and cap low gave 11.53 V/V with a test ratio of 0.940.
+     - blocker
+     - The input, the x load and the replica lengthened to l=0.25 and the input's drain raised to 0.41 V, which took the gain's spread over process from 18 % to 4 %. The degeneration follows the res corner (see the next line). Both crossings are project corners (ff_hot_high and ss_cold_low) in both configurations.
+     - ac, test, stab and every other bench at both corners in CI. Passes: 9.04 and 11.17 V/V, test ratio 1.070 and 0.948. The other crossings, run once with ac and test, give 9.71 to 10.74 V/V (README, Crossings run outside CI).
+   * - The x load's 2 x 1 um res_generic_po degeneration is shorter than the generator draws, its model lacks its 152 ohm contacts, and its mismatch sigma is 8.5 %. With the contacts added the gain was 13.46 V/V at tt.
+     - blocker
+     - Ten res_high_po_5p73 units of 237 ohm in parallel for the load and one for the replica, drawn by the generator in one row with the replica's unit in the middle. Their heads are in the model.
+     - LVS of the drawn core passes with the units' sizes compared. ac and test at every corner on the extracted core pass (9.04 to 11.17 V/V).
+   * - The gain spreads 4.8 % (sigma) under mismatch at tt, so about one part in five would fall under 8 V/V at the low corner.
+     - major
+     - The res_high_po units above. A triode nfet of the load's kind was tried first and matched better, but its resistance follows process and widened the gain's spread over the corners.
+     - gain_207_mismatch (10 seeds, tt): 10.10 to 10.51 V/V. gain_207_mismatch_low (10 seeds, ff_hot_high): 8.90 to 9.19 V/V. gain_207_sigma (sigma over mean at tt, at most 0.015): 0.0128. All pass.
+   * - Wiring takes the fast_hot margin. 100 fF on IN, 120 fF on AOUT and 5 fF from IN to FB, estimated by hand, gave 8.05 V/V at fast_hot on the schematic.
+     - major
+     - Cf and Rz sit right under the pair's output, AOUT drops to them on m4, and IN runs on its own m3 track away from x. The extraction was read before any bench. It gives 120 fF on IN (10.6 fF of it across Cf), 530 fF on x and 250 fF on AOUT, and Cf was trimmed from 10 x 11 to 10 x 9.5 um for it.
+     - Every row on the extracted core. Passes: gain 9.04 to 11.17 V/V, phase margin 102 degrees at worst. The moves from the schematic are in the design notes.
+   * - The two views might use different model cards (checked, no fault under signoff's settings).
+     - minor
+     - None in the design. Magic writes every finger as its own device (1301 MOS lines of one finger each, with the shared diffusion split between neighbours), and the build merges them into one device of nf fingers per group, the form the schematic uses.
+     - ac and test run once outside CI on Magic's own netlist against the merged one: the gain within 0.4 % at tt, fast, slow_cold, fast_hot and ff_hot_high, and the test ratio within 0.001 at slow_cold and fast.
+   * - The im3 waveform at slow shows the 10 MHz difference tone at -26 dBc and the second harmonics at -31 to -37 dBc at OUT.
+     - minor
+     - Not yet done. The im3 script still prints only the third-order products. The second-order figures come with the datasheet.
+     - Listed with the datasheet in signoff/pending. IM3 at slow on the extracted core passes at -60.5 dBc.

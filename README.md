@@ -1,6 +1,6 @@
 # molrodamp
 
-molrodamp is an active-antenna preamplifier for a DAB Band III receiver (174 to 240 MHz) on SKY130. A short rod antenna, modelled as 4 ohm in series with 4 pF, drives a capacitive-feedback charge amplifier. The antenna capacitance over a 0.22 pF MIM feedback capacitor sets a gain of about 10, and a 200 ohm series resistor (the phantom-zero resistor) feeds the chip's 1 pF RF ADC. A test path lets a tester check the amplifier without an antenna. Every block is hand-written SPICE for ngspice 45 and uses only the kit's devices.
+molrodamp is an active-antenna preamplifier for a DAB Band III receiver (174 to 240 MHz) on SKY130. A short rod antenna, modelled as 4 ohm in series with 4 pF, drives a capacitive-feedback charge amplifier. The antenna capacitance over a 0.2 pF MIM feedback capacitor sets a gain of about 10, and a 200 ohm series resistor (the phantom-zero resistor) feeds the chip's 1 pF RF ADC. A test path lets a tester check the amplifier without an antenna. Every block is hand-written SPICE for ngspice 45 and uses only the kit's devices.
 
 ```
                                   +------||------+      Cf 0.22 pF (MIM)
@@ -10,7 +10,7 @@ molrodamp is an active-antenna preamplifier for a DAB Band III receiver (174 to 
        4 pF               |                                  |
                           +--> [cascoded CS nfet] --> x --> [lvt pfet pair, nfet mirror] --> AOUT --Rz--> OUT --> ADC 1 pF
                           |       3.6 mA              |          2.7 mA tail                          200 ohm
-                          |                degenerated diode load (A1 about 3.9)
+                          |                diode load, res_high_po degeneration (A1 about 4.2)
  TEST --[INJ]-- Ctest 1p -+
   VSS --[DUM]-- Cdum  3p -+      molrodamp_tpath: Ctest, Cdum, switches, drivers
 
@@ -19,42 +19,87 @@ molrodamp is an active-antenna preamplifier for a DAB Band III receiver (174 to 
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), with junction areas and estimated wire loads, through `make test`, which runs `signoff run signoff/molrodamp.toml`. The corners are tt (1.8 V, 27 C), slow (ss, 1.75 V, 70 C, res and cap high), fast (ff, 1.85 V, 0 C, res and cap low) and slow_cold (ss, 1.75 V, 0 C, res and cap high). The project adds fast_hot (ff, 1.75 V, 70 C, res and cap low), a crossing that once took the gain below its limit.
+The core (molrodamp_core) is drawn and every row is judged with its extracted netlist. The bias block and the test path are still schematics. The figures below come from `make test`, which runs `signoff run signoff/molrodamp.toml`, with the figure of the core's schematic (written as drawn, with no wiring) in parentheses. The corners are tt (1.8 V, 27 C), slow (ss, 1.75 V, 70 C, res and cap high), fast (ff, 1.85 V, 0 C, res and cap low) and slow_cold (ss, 1.75 V, 0 C, res and cap high). The project adds three crossings as corners: fast_hot (ff, 1.75 V, 70 C, res and cap low), ff_hot_high (ff, 1.75 V, 70 C, res and cap high) and ss_cold_low (ss, 1.75 V, 0 C, res and cap low). Each once failed or nearly failed the gain limit.
 
-| row | limit | tt | slow | fast | slow_cold | fast_hot |
-|---|---|---|---|---|---|---|
-| gain at 207 MHz (V/V) | 8 to 12 | 10.17 | 9.67 | 9.86 | 10.28 | 8.34 |
-| flatness at 174 / 240 MHz (dB) | within 2 | +0.50 / -0.52 | +0.46 / -0.48 | +0.59 / -0.60 | +0.41 / -0.43 | +0.72 / -0.72 |
-| output noise, 174 to 240 MHz (nV/rtHz) | 22 at slow (stretch 16) | | 16.1 | | | |
-| phase margin, antenna (deg) | at least 45 | 107.3 | 100.8 | 119.7 | 99.8 | 129.6 |
-| phase margin, test mode (deg) | at least 45 | 107.6 | 104.1 | 115.6 | 102.9 | 123.8 |
-| IM3, two 10 mV tones (dBc) | -50 at slow (stretch -60) | | -58.7 | | | |
-| supply power (mW) | 20 at tt | 14.7 | | | | |
-| test ratio | 0.9 to 1.1 | 1.009 | 1.078 | 0.949 | 1.086 | 0.959 |
-| transient gain, 20 mV at 207 MHz (V/V) | 8 to 12 | 10.12 | 9.62 | 9.81 | 10.24 | 8.27 |
-| start-up settling (us) | at most 20 | 1.89 | 2.06 | 1.74 | 2.03 | 1.89 |
-| gain 2.8 us after the supply ramp (V/V) | 8 to 12 | 10.14 | 9.65 | 9.83 | 10.26 | 8.29 |
+| row | limit | tt | slow | fast | slow_cold | fast_hot | ff_hot_high | ss_cold_low |
+|---|---|---|---|---|---|---|---|---|
+| gain at 207 MHz (V/V) | 8 to 12 | 10.31 (11.34) | 9.59 (10.41) | 10.82 (12.08) | 10.40 (11.23) | 9.43 (10.61) | 9.04 (9.87) | 11.17 (12.43) |
+| flatness at 174 MHz (dB) | within 2 | +0.56 | +0.54 | +0.59 | +0.47 | +0.70 | +0.55 | +0.61 |
+| flatness at 240 MHz (dB) | within 2 | -0.57 | -0.55 | -0.60 | -0.48 | -0.70 | -0.57 | -0.62 |
+| phase margin, antenna (deg) | at least 45 | 110.6 (110.1) | 105.0 (105.2) | 118.3 (117.0) | 102.1 (103.1) | 126.5 (124.3) | 110.5 (110.1) | 113.2 (112.2) |
+| phase margin, test mode (deg) | at least 45 | 110.4 | 108.3 | 114.0 | 105.2 | 121.0 | 114.1 | 109.5 |
+| test ratio | 0.9 to 1.1 | 1.010 (1.010) | 1.072 (1.076) | 0.948 (0.943) | 1.080 (1.083) | 0.955 (0.951) | 1.070 (1.074) | 0.948 (0.944) |
+| transient gain, 20 mV at 207 MHz (V/V) | 8 to 12 | 10.28 (11.28) | 9.56 | 10.79 | 10.36 | 9.37 | 8.99 | 11.14 (12.37) |
+| start-up settling (us) | at most 20 | 1.88 (1.86) | 2.04 | 1.74 | 2.01 | 1.85 | 2.27 (2.24) | 1.65 |
+| gain 2.8 us after the supply ramp (V/V) | 8 to 12 | 10.30 | 9.59 | 10.80 | 10.38 | 9.39 | 9.01 | 11.16 |
 
-Under mismatch (10 fixed seeds at tt) the gain at 207 MHz spans 9.61 to 10.83 V/V and the test ratio 1.008 to 1.010.
+| row | limit | corner | extracted | schematic |
+|---|---|---|---|---|
+| output noise, 174 to 240 MHz (nV/rtHz) | at most 22 (stretch 16) | slow | 18.2 | 19.1 |
+| IM3, two 10 mV tones (dBc) | at most -50 (stretch -60) | slow | -60.5 | -57.7 |
+| supply power (mW) | at most 20 | tt | 14.7 | 14.7 |
+| gain under mismatch, 10 seeds (V/V) | 8 to 12 | tt | 10.10 to 10.51 | 11.20 to 11.49 |
+| gain under mismatch, 10 seeds (V/V) | 8 to 12 | ff_hot_high | 8.90 to 9.19 | |
+| gain's sigma over mean, 10 seeds | at most 0.015 (project row) | tt | 0.0128 | 0.0089 |
+| test ratio under mismatch, 10 seeds | 0.9 to 1.1 | tt | 1.0097 to 1.0107 | |
 
-The loop-gain bench also prints the loop gain at 207 MHz. On the schematic it is 0.88 at -76 degrees at tt, 1.00 at -79 degrees at slow, 0.68 at -73 degrees at fast and 1.19 at -76 degrees at slow_cold, with the antenna. These came from `signoff sim signoff/molrodamp.toml stab --corner CORNER`. Runs of the same kind gave IM3 of -57.3, -55.2 and -61.4 dBc and output noise of 15.8, 15.5 and 14.3 nV/rtHz at tt, fast and slow_cold, where the specification sets no limit.
+The schematic carries no wiring, so it gives 8 to 11 % more gain than the extracted core, and the gain of the schematic passes 12 V/V at fast and ss_cold_low. The extracted core's wiring adds about 530 fF to node x, 250 fF to AOUT and 120 fF to RFIN, 10.6 fF of it across Cf. Cf was sized for the extracted core. doc/design-notes.rst gives the moves of more than 2 %.
 
-Two more crossings were run once outside CI, with the same benches and the crossing added as a corner. With ff, 1.85 V and 0 C and res and cap high, the gain is 9.13 V/V and the test ratio 1.081. With ss at 70 C and res and cap low, the gain is 10.60 V/V and the test ratio 0.948.
+The margins that the design aims for on the extracted core are met for the gain (9.04 to 11.17 against 8.5 to 11.5 V/V) and the phase margin (102 degrees at worst against 60). The test ratio's goal of 0.93 to 1.07 is missed at the corners with res and cap high (1.072, 1.080 and 1.070), while the specification's limit of 0.9 to 1.1 holds. Three recorded attempts on the schematic did not close it, and doc/design-notes.rst gives the analysis. The best figure is 1.080 at slow_cold.
 
-Three of the first cut's design goals are missed, though the specification's limits are met. Output noise at slow is 16.1 nV/rtHz against a goal of 16 (which is also the stretch row), supply power at tt is 14.7 mW against a goal of 14, and the test ratio meets the goal of 0.93 to 1.07 at tt but not at slow (1.078) or slow_cold (1.086). doc/design-notes.rst gives the causes and what was tried.
+The loop-gain bench also prints the loop gain at 207 MHz and the gain margin of both loops. On the extracted core, with the antenna, \|L(207 MHz)\| is 0.71 at -81.7 degrees at tt, 0.90 at -81.3 degrees at slow_cold and 0.50 at -83.9 degrees at fast_hot. The gain margin is 21.4 dB at worst (slow_cold) with the antenna and 23.3 dB in test mode.
 
-What is not met or not built yet is listed, with its reason, in signoff/pending. The core is not drawn yet, so no row has been judged on an extracted layout. The Verilog-A model, the test-mode sequencer and its flow, the tester limits and the datasheet are still to come.
+### The phantom zero
+
+Rz (200 ohm) isolates the ADC's 1 pF from AOUT above the band, and its zero with the load adds phase lead at the loop's crossover. The table compares the extracted core with Rz shorted from outside the core in a copy of the stab and test benches, run once with `signoff sim` outside CI.
+
+| figure | tt, with Rz | tt, Rz shorted | slow_cold, with Rz | slow_cold, Rz shorted |
+|---|---|---|---|---|
+| phase margin, antenna (deg) | 110.6 | 104.7 | 102.1 | 93.7 |
+| phase margin, test mode (deg) | 110.4 | 104.4 | 105.2 | 97.4 |
+| loop phase at 207 MHz, antenna (deg) | -81.7 | -89.4 | -81.3 | -89.8 |
+| gain margin, antenna (dB) | 23.3 | 20.6 | 21.4 | 19.1 |
+| gain at 207 MHz (V/V) | 10.31 | 11.49 | 10.40 | 11.74 |
+| test ratio | 1.010 | 1.010 | 1.080 | 1.079 |
+
+Without Rz the loop's phase at 207 MHz moves to -90 degrees and the margin falls by 6 to 8 degrees. The gain rises by 12 %, which Cf would have to take back.
+
+### Crossings run outside CI
+
+The other crossings that the specification's ranges allow were run once with the shortest benches (ac and test) on the extracted core, through a copy of the configuration with them added as corners. Every one passes and lies inside the gain goal.
+
+| crossing | gain (V/V) | test ratio |
+|---|---|---|
+| ff, 1.75 V, 0 C, res and cap low | 10.74 | 0.948 |
+| ss, 1.75 V, 70 C, res and cap low | 10.07 | 0.956 |
+| ff, 1.75 V, 0 C, res and cap high | 10.02 | 1.081 |
+| tt, 1.8 V, 0 C | 10.71 | 1.010 |
+| tt, 1.8 V, 70 C | 9.71 | 1.011 |
+
+### Layout
+
+The core is 349 x 122 um (42,686 um2). `signoff run signoff/molrodamp_core.toml` passes Magic's full DRC, the kit's KLayout deck, netgen's LVS and the capacitance extraction, and holds core_gain_207 (8 to 12 V/V) at 9.04 to 11.17 V/V over its seven corners, the same figures as the whole amplifier's ac bench, with the bias block and the test path as schematics. A planted fault that merges the pair's n-well into the tail's VDD well is caught by LVS.
+
+![molrodamp_core layout](doc/molrodamp_core_layout.png)
+
+Magic writes every finger as a device of its own, 1301 in all, which made the whole amplifier's start-up bench run for about 20 minutes a corner. `make layout` therefore merges each device's fingers into one device of nf fingers (scripts/merge_fingers.tcl) and keeps every capacitance, and both configurations simulate that netlist through signoff's `extracted` key. Run once outside CI against Magic's own netlist, the merged one gives a gain within 0.4 % at tt, fast, slow_cold, fast_hot and ff_hot_high, and a test ratio within 0.001 at slow_cold and fast.
+
+What is not met or not built yet is listed, with its reason, in signoff/pending. The Verilog-A model, the test-mode sequencer and its flow, the tester limits and the datasheet are still to come.
 
 ## Getting started
 
-You need the machine's sign-off tool, `signoff`. It runs the benches at every corner, judges each figure against the specification and prints a verdict on its last line. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. You also need ngspice 45, the SKY130 kit under $PDK_ROOT and tclsh 8.6.
+You need the machine's sign-off tool, `signoff`. It runs the benches at every corner, judges each figure against the specification, checks the drawn core and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. You also need ngspice 45, Magic, netgen and KLayout, the SKY130 kit under $PDK_ROOT and tclsh 8.6. The layout picture needs KLayout's Python module ($PYTHON_EXE).
 
-On a fresh machine, run the two commands below from the project's root.
+On a fresh machine, run the commands below from the project's root.
 
 | command | what it does |
 |---|---|
-| `make typical` | runs every bench at the typical corner and prints its figures |
-| `make test` | runs the measurement scripts' tests, then `signoff run` on each configuration in signoff/, and prints signoff/pending (this is what CI runs) |
+| `make layout` | draws the core with Magic into build/gds/molrodamp_core.gds, extracts it with `signoff extract` and merges its fingers into build/extracted/molrodamp_core_merged.spice |
+| `make typical` | runs every bench at the typical corner and prints its figures (run `make layout` first) |
+| `make picture` | writes doc/molrodamp_core_layout.png from the GDS |
+| `make test` | draws the core, runs the scripts' tests, then `signoff run` on each configuration in signoff/, and prints signoff/pending (this is what CI runs) |
+
+There are two configurations. signoff/molrodamp.toml holds every row of the specification on the whole amplifier, with the core extracted. signoff/molrodamp_core.toml checks the drawn core (DRC, LVS, extraction and the row core_gain_207).
 
 ## Ports
 
@@ -76,11 +121,13 @@ On a fresh machine, run the two commands below from the project's root.
 | molrodamp_bias | cells/molrodamp_bias.sp | VDD VSS IREF VBP VBPC VBT VBNC |
 | molrodamp_tpath | cells/molrodamp_tpath.sp | VDD VSS IN TEST DUM INJ |
 
+The core's layout is drawn by layout/molrodamp_core.tcl, which places three groups drawn by layout/molrodamp_input.tcl (the input array with its load, replica, degeneration and source units), layout/molrodamp_second.tcl (tail, pair and mirror) and layout/molrodamp_passives.tcl (Cf, Rf, Rz, the VREF filter and the decoupling). doc/architecture.rst describes the floorplan.
+
 The top level only wires the leaf blocks. AOUT and FB are separate pins of the core so that the loop-gain bench can place its probe between them. The bias lines differ from the first plan. VBT is a separate low-density bias for the second stage's tail, because a tail with a cascode does not fit above the pair at slow_cold. The plan's VBF line is gone, because the feedback resistor's bias current is now a small pfet on VBP that pulls AOUT about 0.14 V below the input's Vgs.
 
 ## Benches
 
-The decks in benches/ share one fixture (benches/fixture.sp): the antenna as an EMF source with 4 ohm and 4 pF, 1 pF on OUT, IREF from 0.1 mA with 1 Mohm in parallel, VDD through 0.2 ohm, TEST from 50 ohm at 0 V, and DUM and INJ through 100 ohm. The IM3, function and start-up benches hand their waveforms to scripts/im3.tcl and scripts/gain.tcl, and the loop-gain bench hands its probe runs to scripts/loopgain.tcl. `tclsh tests/run.tcl` tests those scripts. A failing test case that must stay in is listed in tests/misses with its reason, and is then reported as a miss without failing the run. The list is empty.
+The decks in benches/ share one fixture (benches/fixture.sp): the antenna as an EMF source with 4 ohm and 4 pF, 1 pF on OUT, IREF from 0.1 mA with 1 Mohm in parallel, VDD through 0.2 ohm, TEST from 50 ohm at 0 V, and DUM and INJ through 100 ohm. The IM3, function and start-up benches hand their waveforms to scripts/im3.tcl and scripts/gain.tcl, and the loop-gain bench hands its probe runs to scripts/loopgain.tcl, which prints the phase margin, the gain margin and the loop gain at 207 MHz of both loops. `tclsh tests/run.tcl` tests those scripts and scripts/merge_fingers.tcl. A failing test case that must stay in is listed in tests/misses with its reason, and is then reported as a miss without failing the run. The list is empty.
 
 | bench | what it measures |
 |---|---|
@@ -92,5 +139,6 @@ The decks in benches/ share one fixture (benches/fixture.sp): the antenna as an 
 | power | supply power from the quiet tail of a transient |
 | func | transient gain of a 20 mV tone at 207 MHz |
 | startup | settling after a 1 us supply ramp against a separate operating point, then the gain of a 207 MHz tone |
+| core | gain at 207 MHz of the core alone (extracted), wired with the schematic bias block and test path (signoff/molrodamp_core.toml) |
 
 Further notes are in doc/design-notes.rst, and the design review's findings with the run that covers each are in doc/design_review.rst.
