@@ -69,6 +69,7 @@ set second_x [expr {$input_width + $channel}]
 set second_y [expr {$passives_height + $gap}]
 set input_x 0.0
 set input_y [expr {$second_y + $second_height - $input_height}]
+# Align Rz's strap right under the pair's AOUT strap, whose centres lie 38.3 and 82.44 um from their groups' left edges.
 set aout_offset [expr {(80.94 + 83.94) / 2.0 - (36.8 + 39.8) / 2.0}]
 set passives_x [expr {$second_x + $aout_offset}]
 set passives_y 0.0

@@ -1,30 +1,10 @@
 # Second-stage group layout
 
-# Draw the tail, the pair and the mirror of molrodamp_core's second stage.
-#
-# The group's lower-left corner goes to (x, y) in um.  The result is a dict
-# from each external net to its terminal straps, each {layer llx lly urx ury}.
-#
-# Floorplan, bottom to top:
-#   VSS strap, split by the vref and AOUT straps
-#   mirror, ABBA ABBA in 4-finger units, with the AOUT strap through its middle
-#   channel with the da line (m1), the AOUT line (m2) and the vref line (m1)
-#   pair, two abutted rows of A B B A in 45-finger units, in one n-well on t
-#   gap that keeps the n-well spacing between the t and VDD wells
-#   tail, two abutted rows of 45-finger units, in one n-well on VDD
-#   VDD strap
-#
-# Every 45-finger unit ends in a drain stripe on one side and a source stripe
-# on the other.  Units are flipped so that the stripes facing each other across
-# a column boundary belong to one net, and a vertical m2 corridor over that
-# boundary carries the net.  In the pair and the tail the corridors are:
-#   left edge  da   (pair)   VDD (tail)
-#   column 1|2 t    (pair and tail, one wire from the tail down to the pair)
-#   column 2|3 AOUT (pair)   VDD (tail)
-#   column 3|4 t
-#   right edge da   (pair)   VDD (tail)
-# Within a unit, a horizontal m2 bar over one half of the fingers joins the
-# sources and another over the other half joins the drains.
+# Draw the group into the edit cell with its lower-left corner at (x, y) um, and return a dict
+# from each external net to its terminal straps {layer llx lly urx ury}.
+# Flip the units so that the stripes facing each other across a column boundary carry one net,
+# because a vertical m2 corridor over each boundary then carries that net (da, t, AOUT, t, da
+# in the pair and VDD, t, VDD, t, VDD in the tail, from the left).
 proc molrodamp_second_draw {x y} {
     # Set the generator's geometry for l = 0.5 um, read from its drawing.
     # Check it against each placed cell's size, so that a change in the kit fails.
