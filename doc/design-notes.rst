@@ -118,7 +118,7 @@ The first extraction of the drawn core, with Cf at 10 x 11 um, gave 8.50 to 10.5
 Moves of more than 2 % between the schematic and the extracted core
 --------------------------------------------------------------------
 
-Every figure here is from ``signoff run signoff/molrodamp.toml`` on the extracted core against ``signoff sim ... --schematic`` with the same Cf. The gain falls by 8 to 11 % at every corner and the transient gains with it, for the wiring above. The loop gain at 207 MHz falls by about 13 % at tt, and so the phase margins move by up to 2.3 degrees. Noise at slow falls from 19.1 to 18.2 nV/rtHz with the gain. IM3 at slow improves from -57.7 to -60.5 dBc, with the fundamental at OUT 8 % smaller. The test ratio and the start-up time move by less than 1 % and 2 %.
+Every figure here is from ``signoff run signoff/molrodamp.toml`` on the extracted core against ``signoff sim ... --schematic`` with the same Cf. The gain falls by 8 to 11 % at every corner and the transient gains with it, for the wiring above. The loop gain at 207 MHz falls by about 13 % at tt, and so the phase margins move by up to 2.3 degrees. Noise at slow falls from 19.1 to 18.2 nV/rtHz with the gain. IM3 at slow improves from -57.7 to -60.5 dBc, with the fundamental at OUT 8 % smaller. The flatness at both band edges grows by 0.01 to 0.06 dB. The test ratio and the start-up time move by less than 1 % and 2 %.
 
 Start-up bench too slow on the extracted core
 ---------------------------------------------

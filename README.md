@@ -19,19 +19,19 @@ molrodamp is an active-antenna preamplifier for a DAB Band III receiver (174 to 
 
 ## Results
 
-The core (molrodamp_core) is drawn and every row is judged with its extracted netlist. The bias block and the test path are still schematics. The figures below come from `make test`, which runs `signoff run signoff/molrodamp.toml`, with the figure of the core's schematic (written as drawn, with no wiring) in parentheses. The corners are tt (1.8 V, 27 C), slow (ss, 1.75 V, 70 C, res and cap high), fast (ff, 1.85 V, 0 C, res and cap low) and slow_cold (ss, 1.75 V, 0 C, res and cap high). The project adds three crossings as corners: fast_hot (ff, 1.75 V, 70 C, res and cap low), ff_hot_high (ff, 1.75 V, 70 C, res and cap high) and ss_cold_low (ss, 1.75 V, 0 C, res and cap low). Each once failed or nearly failed the gain limit.
+The core (molrodamp_core) is drawn and every row is judged with its extracted netlist. The bias block and the test path are still schematics. The figures below come from `make test`, which runs `signoff run signoff/molrodamp.toml`, with the figure of the core's schematic (written as drawn, with no wiring) in parentheses, from `signoff sim signoff/molrodamp.toml BENCH --schematic` at the same corners. The corners are tt (1.8 V, 27 C), slow (ss, 1.75 V, 70 C, res and cap high), fast (ff, 1.85 V, 0 C, res and cap low) and slow_cold (ss, 1.75 V, 0 C, res and cap high). The project adds three crossings as corners: fast_hot (ff, 1.75 V, 70 C, res and cap low), ff_hot_high (ff, 1.75 V, 70 C, res and cap high) and ss_cold_low (ss, 1.75 V, 0 C, res and cap low). Each once failed or nearly failed the gain limit.
 
 | row | limit | tt | slow | fast | slow_cold | fast_hot | ff_hot_high | ss_cold_low |
 |---|---|---|---|---|---|---|---|---|
 | gain at 207 MHz (V/V) | 8 to 12 | 10.31 (11.34) | 9.59 (10.41) | 10.82 (12.08) | 10.40 (11.23) | 9.43 (10.61) | 9.04 (9.87) | 11.17 (12.43) |
-| flatness at 174 MHz (dB) | within 2 | +0.56 | +0.54 | +0.59 | +0.47 | +0.70 | +0.55 | +0.61 |
-| flatness at 240 MHz (dB) | within 2 | -0.57 | -0.55 | -0.60 | -0.48 | -0.70 | -0.57 | -0.62 |
-| phase margin, antenna (deg) | at least 45 | 110.6 (110.1) | 105.0 (105.2) | 118.3 (117.0) | 102.1 (103.1) | 126.5 (124.3) | 110.5 (110.1) | 113.2 (112.2) |
-| phase margin, test mode (deg) | at least 45 | 110.4 | 108.3 | 114.0 | 105.2 | 121.0 | 114.1 | 109.5 |
+| flatness at 174 MHz (dB) | within 2 | +0.56 (+0.52) | +0.54 (+0.52) | +0.59 (+0.53) | +0.47 (+0.45) | +0.70 (+0.64) | +0.55 (+0.52) | +0.61 (+0.56) |
+| flatness at 240 MHz (dB) | within 2 | -0.57 (-0.54) | -0.55 (-0.53) | -0.60 (-0.55) | -0.48 (-0.47) | -0.70 (-0.65) | -0.57 (-0.54) | -0.62 (-0.58) |
+| phase margin, antenna (deg) | at least 45 | 110.5 (110.1) | 105.0 (105.2) | 118.3 (117.0) | 102.1 (103.1) | 126.5 (124.3) | 110.5 (110.1) | 113.2 (112.2) |
+| phase margin, test mode (deg) | at least 45 | 110.4 (110.2) | 108.3 (108.4) | 114.0 (113.2) | 105.2 (106.0) | 121.0 (119.3) | 114.1 (113.6) | 109.5 (109.1) |
 | test ratio | 0.9 to 1.1 | 1.010 (1.010) | 1.072 (1.076) | 0.948 (0.943) | 1.080 (1.083) | 0.955 (0.951) | 1.070 (1.074) | 0.948 (0.944) |
-| transient gain, 20 mV at 207 MHz (V/V) | 8 to 12 | 10.28 (11.28) | 9.56 | 10.79 | 10.36 | 9.37 | 8.99 | 11.14 (12.37) |
-| start-up settling (us) | at most 20 | 1.88 (1.86) | 2.04 | 1.74 | 2.01 | 1.85 | 2.27 (2.24) | 1.65 |
-| gain 2.8 us after the supply ramp (V/V) | 8 to 12 | 10.30 | 9.59 | 10.80 | 10.38 | 9.39 | 9.01 | 11.16 |
+| transient gain, 20 mV at 207 MHz (V/V) | 8 to 12 | 10.28 (11.28) | 9.56 (10.35) | 10.79 (12.01) | 10.36 (11.18) | 9.37 (10.49) | 8.99 (9.78) | 11.14 (12.37) |
+| start-up settling (us) | at most 20 | 1.88 (1.86) | 2.04 (2.01) | 1.74 (1.72) | 2.01 (1.99) | 1.85 (1.82) | 2.27 (2.24) | 1.65 (1.62) |
+| gain 2.8 us after the supply ramp (V/V) | 8 to 12 | 10.30 (11.30) | 9.59 (10.38) | 10.80 (12.02) | 10.38 (11.20) | 9.39 (10.51) | 9.01 (9.80) | 11.16 (12.40) |
 
 | row | limit | corner | extracted | schematic |
 |---|---|---|---|---|
@@ -39,9 +39,9 @@ The core (molrodamp_core) is drawn and every row is judged with its extracted ne
 | IM3, two 10 mV tones (dBc) | at most -50 (stretch -60) | slow | -60.5 | -57.7 |
 | supply power (mW) | at most 20 | tt | 14.7 | 14.7 |
 | gain under mismatch, 10 seeds (V/V) | 8 to 12 | tt | 10.10 to 10.51 | 11.20 to 11.49 |
-| gain under mismatch, 10 seeds (V/V) | 8 to 12 | ff_hot_high | 8.90 to 9.19 | |
+| gain under mismatch, 10 seeds (V/V) | 8 to 12 | ff_hot_high | 8.90 to 9.19 | not run |
 | gain's sigma over mean, 10 seeds | at most 0.015 (project row) | tt | 0.0128 | 0.0089 |
-| test ratio under mismatch, 10 seeds | 0.9 to 1.1 | tt | 1.0097 to 1.0107 | |
+| test ratio under mismatch, 10 seeds | 0.9 to 1.1 | tt | 1.0097 to 1.0107 | not run |
 
 The schematic carries no wiring, so it gives 8 to 11 % more gain than the extracted core, and the gain of the schematic passes 12 V/V at fast and ss_cold_low. The extracted core's wiring adds about 530 fF to node x, 250 fF to AOUT and 120 fF to RFIN, 10.6 fF of it across Cf. Cf was sized for the extracted core. doc/design-notes.rst gives the moves of more than 2 %.
 
@@ -55,8 +55,8 @@ Rz (200 ohm) isolates the ADC's 1 pF from AOUT above the band, and its zero with
 
 | figure | tt, with Rz | tt, Rz shorted | slow_cold, with Rz | slow_cold, Rz shorted |
 |---|---|---|---|---|
-| phase margin, antenna (deg) | 110.6 | 104.7 | 102.1 | 93.7 |
-| phase margin, test mode (deg) | 110.4 | 104.4 | 105.2 | 97.4 |
+| phase margin, antenna (deg) | at least 45 | 110.5 (110.1) | 105.0 (105.2) | 118.3 (117.0) | 102.1 (103.1) | 126.5 (124.3) | 110.5 (110.1) | 113.2 (112.2) |
+| phase margin, test mode (deg) | at least 45 | 110.4 (110.2) | 108.3 (108.4) | 114.0 (113.2) | 105.2 (106.0) | 121.0 (119.3) | 114.1 (113.6) | 109.5 (109.1) |
 | loop phase at 207 MHz, antenna (deg) | -81.7 | -89.4 | -81.3 | -89.8 |
 | gain margin, antenna (dB) | 23.3 | 20.6 | 21.4 | 19.1 |
 | gain at 207 MHz (V/V) | 10.31 | 11.49 | 10.40 | 11.74 |
