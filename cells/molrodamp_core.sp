@@ -28,7 +28,7 @@ xload_4 x x ls VSS sky130_fd_pr__nfet_01v8 w=25 l=0.25 nf=5 ad=4.35 as=4.35 pd=3
 xload_5 x x ls VSS sky130_fd_pr__nfet_01v8 w=25 l=0.25 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
 xload_6 x x ls VSS sky130_fd_pr__nfet_01v8 w=25 l=0.25 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
 * Degenerate with ten res_high_po units of 237 ohm in parallel, each the replica's own unit.
-* Their resistor corner raises A1 where the cap corner lowers Cant/Cf, which narrows the gain's spread.
+* Where the res and cap corners move together, their res corner raises A1 as a high MIM lowers Cant/Cf.
 xloaddeg1 ls VSS VSS sky130_fd_pr__res_high_po_5p73 l=2.9
 xloaddeg2 ls VSS VSS sky130_fd_pr__res_high_po_5p73 l=2.9
 xloaddeg3 ls VSS VSS sky130_fd_pr__res_high_po_5p73 l=2.9
@@ -123,7 +123,7 @@ xmirrorout_4 AOUT da VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=4.35 as=
 
 * feedback
 * Cf of 0.22 pF sets the gain against the 4 pF antenna through the loop's complex T
-xcf FB IN sky130_fd_pr__cap_mim_m3_1 w=10 l=9.5
+xcf FB IN sky130_fd_pr__cap_mim_m3_1 w=10 l=9.9
 * Rf as sixteen equal segments, 300 kohm with their heads, sets the DC level with its corner near 2.4 MHz
 xrf1 FB rf1 VSS sky130_fd_pr__res_high_po_0p35 l=19.15
 xrf2 rf1 rf2 VSS sky130_fd_pr__res_high_po_0p35 l=19.15

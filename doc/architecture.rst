@@ -30,7 +30,7 @@ line      what it biases
 ========  ====================================================================
 VBP       pfet source units (w=5, l=0.5, 50 uA) of the input stage and replica
 VBPC      their cascodes (w=5, l=0.15), set from a triode replica of the units
-VBT       the second stage's tail at 1.5 uA/um, low Vdsat
+VBT       the second stage's tail (pfet_01v8, l=0.5) at 0.75 uA/um, low Vdsat
 VBNC      the input stage's cascode, from a replica of the input and cascode
 ========  ====================================================================
 
@@ -40,7 +40,7 @@ Departures from the first plan
 ========================================  ======================================================================
 plan                                      as built, and why
 ========================================  ======================================================================
-x load of like devices, A1 of 3 to 4      Like devices with 24 ohm of degeneration, A1 of about 3.9. The
+x load of like devices, A1 of 3 to 4      Like devices with 24 ohm of degeneration, A1 of about 4.2. The
                                           undegenerated diode swung by a third of its current and its square
                                           law gave 10 MHz products that raised IM3 to -49 dBc. A1 now follows
                                           the resistor corner in part, which widens the spread of \|L\|.
@@ -58,7 +58,7 @@ Rf bias sink, output near 0.9 V           A 0.4 uA pull-up, output near 0.65 V. 
                                           its Vdsat at the top of the swing, which cut the AOUT node's
                                           resistance and the loop gain.
 VBF bias line                             Removed with the sink.
-Cf of about 0.3 pF                        0.22 pF, sized from the loop's complex T at tt.
+Cf of about 0.3 pF                        About 0.2 pF (10 x 9.5 um), sized from the loop's complex T.
 input device gm about 55 mS at slow       53 mS at tt, at 3.6 mA, to keep the power near 15 mW.
 input array at l=0.15                     The input, the x load and the replica at l=0.25. At l=0.15 the
                                           input's and the load's output conductance at ff was two to three
@@ -68,11 +68,17 @@ input drain near 0.26 V                   0.41 V, set by the VBNC replica, for t
 degeneration of the first cut             Ten res_high_po_5p73 units of 237 ohm in parallel for the load and
 (res_generic_po, 24 ohm)                  one for the replica. The first cut's resistor was shorter than the
                                           generator draws, had no contact term in its model and an 8.5 %
-                                          mismatch sigma. A res_high_po unit follows the res corner, which the
-                                          kit pairs with the cap corner, and so raises A1 where a high MIM
-                                          lowers Cant/Cf.
+                                          mismatch sigma. A res_high_po unit follows the res corner. Where the
+                                          res corner goes with the cap corner, as in every corner that signoff
+                                          can set, it raises A1 where a high MIM lowers Cant/Cf. The kit also
+                                          allows the two apart, and ``make crossed`` runs those corners.
 Cf sized at tt on the schematic           10 x 9.5 um, trimmed once on the extracted core, whose wiring
                                           lowered the gain by about 5 %.
+Rf Cf corner below 2 MHz                  About 2.7 MHz at tt with the smaller Cf, and 3.6 MHz with res and
+                                          cap low. The corner only sets how fast the DC level settles.
+current split from the replica ratio      The replica's 3 units of 101 would give 1.5 and 3.4 mA. The
+                                          pair's systematic offset (x 10 to 15 mV below VREF) moves the split
+                                          to about 1.37 and 3.64 mA, the currents the page gives.
 ========================================  ======================================================================
 
 Layout
