@@ -70,19 +70,19 @@ The first plan was reviewed before any design work by reviewers who had no part 
    * - A crossing fails the gain limit. ff, 1.75 V, 70 C with res and cap high gave 7.96 V/V on the schematic, and ss, 1.75 V, 0 C with res and cap low gave 11.53 V/V with a test ratio of 0.940.
      - blocker
      - The input, the x load and the replica lengthened to l=0.25 and the input's drain raised to 0.41 V, which took the gain's spread over process from 18 % to 4 %. The degeneration follows the res corner (see the next line). Both crossings are project corners (ff_hot_high and ss_cold_low) in both configurations.
-     - ac, test, stab and every other bench at both corners in CI. Passes: 9.04 and 11.17 V/V, test ratio 1.070 and 0.948. The other crossings, run once with ac and test, give 9.71 to 10.74 V/V (README, Crossings run outside CI).
+     - ac, test, stab and every other bench at both corners in CI. Passes: 8.89 and 10.99 V/V, test ratio 1.071 and 0.947. The other crossings, run once with ac and test, give 9.71 to 10.74 V/V (README, Crossings run outside CI).
    * - The x load's 2 x 1 um res_generic_po degeneration is shorter than the generator draws, its model lacks its 152 ohm contacts, and its mismatch sigma is 8.5 %. With the contacts added the gain was 13.46 V/V at tt.
      - blocker
      - Ten res_high_po_5p73 units of 237 ohm in parallel for the load and one for the replica, drawn by the generator in one row with the replica's unit in the middle. Their heads are in the model.
-     - LVS of the drawn core passes with the units' sizes compared. ac and test at every corner on the extracted core pass (9.04 to 11.17 V/V).
+     - LVS of the drawn core passes with the units' sizes compared. ac and test at every corner on the extracted core pass (8.53 to 11.49 V/V).
    * - The gain spreads 4.8 % (sigma) under mismatch at tt, so about one part in five would fall under 8 V/V at the low corner.
      - major
      - The res_high_po units above. A triode nfet of the load's kind was tried first and matched better, but its resistance follows process and widened the gain's spread over the corners.
-     - gain_207_mismatch (10 seeds, tt): 10.10 to 10.51 V/V. gain_207_mismatch_low (10 seeds, ff_hot_high): 8.90 to 9.19 V/V. gain_207_sigma (sigma over mean at tt, at most 0.015): 0.0128. All pass.
+     - gain_207_mismatch (10 seeds, tt): 9.92 to 10.32 V/V. gain_207_mismatch_low (10 seeds, ff_hot_reslow): 8.35 to 8.69 V/V. gain_207_sigma (sigma over mean at tt, at most 0.015): 0.0125. All pass.
    * - Wiring takes the fast_hot margin. 100 fF on IN, 120 fF on AOUT and 5 fF from IN to FB, estimated by hand, gave 8.05 V/V at fast_hot on the schematic.
      - major
      - Cf and Rz sit right under the pair's output, AOUT drops to them on m4, and IN runs on its own m3 track away from x. The extraction was read before any bench. It gives 120 fF on IN (10.6 fF of it across Cf), 530 fF on x and 250 fF on AOUT, and Cf was trimmed from 10 x 11 to 10 x 9.5 um for it.
-     - Every row on the extracted core. Passes: gain 9.04 to 11.17 V/V, phase margin 102 degrees at worst. The moves from the schematic are in the design notes.
+     - Every row on the extracted core. Passes: gain 8.53 to 11.49 V/V over nine corners, phase margin 100.9 degrees at worst. The moves from the schematic are in the design notes.
    * - The two views might use different model cards (checked, no fault under signoff's settings).
      - minor
      - None in the design. Magic writes every finger as its own device (1301 MOS lines of one finger each, with the shared diffusion split between neighbours), and the build merges them into one device of nf fingers per group, the form the schematic uses.
@@ -91,3 +91,19 @@ The first plan was reviewed before any design work by reviewers who had no part 
      - minor
      - Not yet done. The im3 script still prints only the third-order products. The second-order figures come with the datasheet.
      - Listed with the datasheet in signoff/pending. IM3 at slow on the extracted core passes at -60.5 dBc.
+   * - The degeneration's argument assumed that the res corner moves with the cap corner. The kit lets them move apart. At ff, 1.75 V, 70 C with res low and cap high the gain fell to 8.66 V/V, and at ss, 1.75 V, 0 C with res high and cap low it rose to 11.69 V/V (found by the review of the changes, run on the extracted core).
+     - major
+     - Both crossings are project corners (ff_hot_reslow and ss_cold_reshigh) in both configurations, and Cf was trimmed to 10 x 9.9 um to centre the gain between them.
+     - Every bench at both corners in CI. Passes: 8.53 and 11.49 V/V, test ratio 1.068 and 0.942.
+   * - The noise budget no longer holds with the l=0.25 input. The review's own partial loop gave 12.1 nV/rtHz from the input device alone at slow, against its 8 nV/rtHz line.
+     - minor
+     - None in the circuit. The noise row holds with margin, and the stretch row is printed as unmet.
+     - noise at slow: 17.9 nV/rtHz against 22. noise_stretch in signoff/pending.
+   * - The tail's headroom at slow_cold is tight. The review's hand figures leave 0.170 V at the positive AOUT peak against 0.159 V of Vdsat and 50 mV.
+     - minor
+     - The tail's length and density are stated once in the architecture page (l=0.5, 0.75 uA/um). The headroom was not run at the AOUT peak.
+     - func at slow_cold passes at 10.15 V/V. The Vsd at the AOUT peak was not logged.
+   * - The architecture page gave A1 as both 4.2 and 3.9, claimed a current split from the replica ratio that the pair's offset moves, and did not list the Rf Cf corner's move to 2.7 MHz.
+     - minor
+     - The page is corrected, and both are listed as departures.
+     - Not a run.

@@ -1,6 +1,6 @@
 # molrodamp
 
-molrodamp is an active-antenna preamplifier for a DAB Band III receiver (174 to 240 MHz) on SKY130. A short rod antenna, modelled as 4 ohm in series with 4 pF, drives a capacitive-feedback charge amplifier. The antenna capacitance over a 0.2 pF MIM feedback capacitor sets a gain of about 10, and a 200 ohm series resistor (the phantom-zero resistor) feeds the chip's 1 pF RF ADC. A test path lets a tester check the amplifier without an antenna. Every block is hand-written SPICE for ngspice 45 and uses only the kit's devices.
+molrodamp is an active-antenna preamplifier for a DAB Band III receiver (174 to 240 MHz) on SKY130. A short rod antenna, modelled as 4 ohm in series with 4 pF, drives a capacitive-feedback charge amplifier. The antenna capacitance over a 0.21 pF MIM feedback capacitor sets a gain of about 10, and a 200 ohm series resistor (the phantom-zero resistor) feeds the chip's 1 pF RF ADC. A test path lets a tester check the amplifier without an antenna. Every block is hand-written SPICE for ngspice 45 and uses only the kit's devices.
 
 ```
                                   +------||------+      Cf 0.22 pF (MIM)
@@ -19,39 +19,39 @@ molrodamp is an active-antenna preamplifier for a DAB Band III receiver (174 to 
 
 ## Results
 
-The core (molrodamp_core) is drawn and every row is judged with its extracted netlist. The bias block and the test path are still schematics. The figures below come from `make test`, which runs `signoff run signoff/molrodamp.toml`, with the figure of the core's schematic (written as drawn, with no wiring) in parentheses, from `signoff sim signoff/molrodamp.toml BENCH --schematic` at the same corners. The corners are tt (1.8 V, 27 C), slow (ss, 1.75 V, 70 C, res and cap high), fast (ff, 1.85 V, 0 C, res and cap low) and slow_cold (ss, 1.75 V, 0 C, res and cap high). The project adds three crossings as corners: fast_hot (ff, 1.75 V, 70 C, res and cap low), ff_hot_high (ff, 1.75 V, 70 C, res and cap high) and ss_cold_low (ss, 1.75 V, 0 C, res and cap low). Each once failed or nearly failed the gain limit.
+The core (molrodamp_core) is drawn and every row is judged with its extracted netlist. The bias block and the test path are still schematics. The figures below come from `make test`, which runs `signoff run signoff/molrodamp.toml`, with Cf at 10 x 9.9 um. The corners are tt (1.8 V, 27 C), slow (ss, 1.75 V, 70 C, res and cap high), fast (ff, 1.85 V, 0 C, res and cap low) and slow_cold (ss, 1.75 V, 0 C, res and cap high). The project adds five crossings as corners, all at 1.75 V: fast_hot (ff, 70 C, res and cap low), ff_hot_high (ff, 70 C, res and cap high), ss_cold_low (ss, 0 C, res and cap low), ff_hot_reslow (ff, 70 C, res low, cap high) and ss_cold_reshigh (ss, 0 C, res high, cap low). The last two hold the gain's extremes.
 
-| row | limit | tt | slow | fast | slow_cold | fast_hot | ff_hot_high | ss_cold_low |
-|---|---|---|---|---|---|---|---|---|
-| gain at 207 MHz (V/V) | 8 to 12 | 10.31 (11.34) | 9.59 (10.41) | 10.82 (12.08) | 10.40 (11.23) | 9.43 (10.61) | 9.04 (9.87) | 11.17 (12.43) |
-| flatness at 174 MHz (dB) | within 2 | +0.56 (+0.52) | +0.54 (+0.52) | +0.59 (+0.53) | +0.47 (+0.45) | +0.70 (+0.64) | +0.55 (+0.52) | +0.61 (+0.56) |
-| flatness at 240 MHz (dB) | within 2 | -0.57 (-0.54) | -0.55 (-0.53) | -0.60 (-0.55) | -0.48 (-0.47) | -0.70 (-0.65) | -0.57 (-0.54) | -0.62 (-0.58) |
-| phase margin, antenna (deg) | at least 45 | 110.5 (110.1) | 105.0 (105.2) | 118.3 (117.0) | 102.1 (103.1) | 126.5 (124.3) | 110.5 (110.1) | 113.2 (112.2) |
-| phase margin, test mode (deg) | at least 45 | 110.4 (110.2) | 108.3 (108.4) | 114.0 (113.2) | 105.2 (106.0) | 121.0 (119.3) | 114.1 (113.6) | 109.5 (109.1) |
-| test ratio | 0.9 to 1.1 | 1.010 (1.010) | 1.072 (1.076) | 0.948 (0.943) | 1.080 (1.083) | 0.955 (0.951) | 1.070 (1.074) | 0.948 (0.944) |
-| transient gain, 20 mV at 207 MHz (V/V) | 8 to 12 | 10.28 (11.28) | 9.56 (10.35) | 10.79 (12.01) | 10.36 (11.18) | 9.37 (10.49) | 8.99 (9.78) | 11.14 (12.37) |
-| start-up settling (us) | at most 20 | 1.88 (1.86) | 2.04 (2.01) | 1.74 (1.72) | 2.01 (1.99) | 1.85 (1.82) | 2.27 (2.24) | 1.65 (1.62) |
-| gain 2.8 us after the supply ramp (V/V) | 8 to 12 | 10.30 (11.30) | 9.59 (10.38) | 10.80 (12.02) | 10.38 (11.20) | 9.39 (10.51) | 9.01 (9.80) | 11.16 (12.40) |
+| row | limit | tt | slow | fast | slow_cold | fast_hot | ff_hot_high | ss_cold_low | ff_hot_reslow | ss_cold_reshigh |
+|---|---|---|---|---|---|---|---|---|---|---|
+| gain at 207 MHz (V/V) | 8 to 12 | 10.14 | 9.42 | 10.65 | 10.18 | 9.31 | 8.89 | 10.99 | 8.53 | 11.49 |
+| flatness at 174 MHz (dB) | within 2 | +0.54 | +0.52 | +0.57 | +0.45 | +0.68 | +0.53 | +0.59 | +0.55 | +0.57 |
+| flatness at 240 MHz (dB) | within 2 | -0.55 | -0.53 | -0.58 | -0.46 | -0.68 | -0.55 | -0.60 | -0.57 | -0.58 |
+| phase margin, antenna (deg) | at least 45 | 109.1 | 103.6 | 116.6 | 100.9 | 124.3 | 108.9 | 111.7 | 112.6 | 108.7 |
+| phase margin, test mode (deg) | at least 45 | 109.0 | 106.9 | 112.5 | 103.9 | 119.0 | 112.5 | 108.2 | 116.4 | 105.5 |
+| test ratio | 0.9 to 1.1 | 1.010 | 1.073 | 0.946 | 1.081 | 0.954 | 1.071 | 0.947 | 1.068 | 0.942 |
+| transient gain, 20 mV at 207 MHz (V/V) | 8 to 12 | 10.11 | 9.39 | 10.62 | 10.15 | 9.25 | 8.84 | 10.96 | 8.49 | 11.44 |
+| start-up settling (us) | at most 20 | 1.89 | 2.05 | 1.75 | 2.03 | 1.86 | 2.29 | 1.65 | 1.92 | 1.95 |
+| gain 2.8 us after the supply ramp (V/V) | 8 to 12 | 10.13 | 9.42 | 10.63 | 10.17 | 9.27 | 8.86 | 10.99 | 8.51 | 11.46 |
 
-| row | limit | corner | extracted | schematic |
-|---|---|---|---|---|
-| output noise, 174 to 240 MHz (nV/rtHz) | at most 22 (stretch 16) | slow | 18.2 | 19.1 |
-| IM3, two 10 mV tones (dBc) | at most -50 (stretch -60) | slow | -60.5 | -57.7 |
-| supply power (mW) | at most 20 | tt | 14.7 | 14.7 |
-| gain under mismatch, 10 seeds (V/V) | 8 to 12 | tt | 10.10 to 10.51 | 11.20 to 11.49 |
-| gain under mismatch, 10 seeds (V/V) | 8 to 12 | ff_hot_high | 8.90 to 9.19 | not run |
-| gain's sigma over mean, 10 seeds | at most 0.015 (project row) | tt | 0.0128 | 0.0089 |
-| test ratio under mismatch, 10 seeds | 0.9 to 1.1 | tt | 1.0097 to 1.0107 | not run |
+| row | limit | corner | extracted |
+|---|---|---|---|
+| output noise, 174 to 240 MHz (nV/rtHz) | at most 22 (stretch 16) | slow | 17.9 |
+| IM3, two 10 mV tones (dBc) | at most -50 (stretch -60) | slow | -60.9 |
+| supply power (mW) | at most 20 | tt | 14.7 |
+| gain under mismatch, 10 seeds (V/V) | 8 to 12 | tt | 9.92 to 10.32 |
+| gain under mismatch, 10 seeds (V/V) | 8 to 12 | ff_hot_reslow | 8.35 to 8.69 |
+| gain's sigma over mean, 10 seeds | at most 0.015 (project row) | tt | 0.0125 |
+| test ratio under mismatch, 10 seeds | 0.9 to 1.1 | tt | 1.0094 to 1.0104 |
 
-The schematic carries no wiring, so it gives 8 to 11 % more gain than the extracted core, and the gain of the schematic passes 12 V/V at fast and ss_cold_low. The extracted core's wiring adds about 530 fF to node x, 250 fF to AOUT and 120 fF to RFIN, 10.6 fF of it across Cf. Cf was sized for the extracted core. doc/design-notes.rst gives the moves of more than 2 %.
+The schematic carries no wiring. With Cf at 10 x 9.5 um it gave 8 to 11 % more gain than the extracted core at each of the first seven corners (`signoff sim signoff/molrodamp.toml BENCH --schematic`), and it passes 12 V/V at fast and ss_cold_low, so it is kept only for comparison. The extracted core's wiring adds about 530 fF to node x, 250 fF to AOUT and 120 fF to RFIN, 10.6 fF of it across Cf. doc/design-notes.rst gives the moves of more than 2 %, measured with Cf at 10 x 9.5 um. The schematic was not run again after the last trim of Cf to 10 x 9.9 um.
 
-The margins that the design aims for on the extracted core are met for the gain (9.04 to 11.17 against 8.5 to 11.5 V/V) and the phase margin (102 degrees at worst against 60). The test ratio's goal of 0.93 to 1.07 is missed at the corners with res and cap high (1.072, 1.080 and 1.070), while the specification's limit of 0.9 to 1.1 holds. Three recorded attempts on the schematic did not close it, and doc/design-notes.rst gives the analysis. The best figure is 1.080 at slow_cold.
+The margins that the design aims for on the extracted core are met for the gain (8.53 to 11.49 against 8.5 to 11.5 V/V, with almost no room at either end) and the phase margin (100.9 degrees at worst against 60). The test ratio's goal of 0.93 to 1.07 is missed at the corners with cap high (1.073, 1.081, 1.071), while the specification's limit of 0.9 to 1.1 holds. Three recorded attempts on the schematic did not close it, and doc/design-notes.rst gives the analysis.
 
-The loop-gain bench also prints the loop gain at 207 MHz and the gain margin of both loops. On the extracted core, with the antenna, \|L(207 MHz)\| is 0.71 at -81.7 degrees at tt, 0.90 at -81.3 degrees at slow_cold and 0.50 at -83.9 degrees at fast_hot. The gain margin is 21.4 dB at worst (slow_cold) with the antenna and 23.3 dB in test mode.
+The loop-gain bench also prints the loop gain at 207 MHz and the gain margin of both loops. On the extracted core, with the antenna, \|L(207 MHz)\| is 0.73 at -81.8 degrees at tt, 0.93 at -81.4 degrees at slow_cold and 0.52 at -84.0 degrees at fast_hot. The gain margin is 21.1 dB at worst (slow_cold) with the antenna.
 
 ### The phantom zero
 
-Rz (200 ohm) isolates the ADC's 1 pF from AOUT above the band, and its zero with the load adds phase lead at the loop's crossover. The table compares the extracted core with Rz shorted from outside the core in a copy of the stab and test benches, run once with `signoff sim` outside CI.
+Rz (200 ohm) isolates the ADC's 1 pF from AOUT above the band, and its zero with the load adds phase lead at the loop's crossover. The table compares the extracted core (with Cf at 10 x 9.5 um) with Rz shorted from outside the core in a copy of the stab and test benches, run once with `signoff sim` outside CI.
 
 | figure | tt, with Rz | tt, Rz shorted | slow_cold, with Rz | slow_cold, Rz shorted |
 |---|---|---|---|---|
@@ -66,7 +66,7 @@ Without Rz the loop's phase at 207 MHz moves to -90 degrees and the margin falls
 
 ### Crossings run outside CI
 
-The other crossings that the specification's ranges allow were run once with the shortest benches (ac and test) on the extracted core, through a copy of the configuration with them added as corners. Every one passes and lies inside the gain goal.
+The other crossings that the specification's ranges allow were run once with the shortest benches (ac and test) on the extracted core with Cf at 10 x 9.5 um, through a copy of the configuration with them added as corners. Every one passes and lies inside the gain goal.
 
 | crossing | gain (V/V) | test ratio |
 |---|---|---|
@@ -78,7 +78,7 @@ The other crossings that the specification's ranges allow were run once with the
 
 ### Layout
 
-The core is 349 x 122 um (42,686 um2). `signoff run signoff/molrodamp_core.toml` passes Magic's full DRC, the kit's KLayout deck, netgen's LVS and the capacitance extraction, and holds core_gain_207 (8 to 12 V/V) at 9.04 to 11.17 V/V over its seven corners, the same figures as the whole amplifier's ac bench, with the bias block and the test path as schematics. A planted fault that merges the pair's n-well into the tail's VDD well is caught by LVS.
+The core is 349 x 122 um (42,686 um2). `signoff run signoff/molrodamp_core.toml` passes Magic's full DRC, the kit's KLayout deck, netgen's LVS and the capacitance extraction, and holds core_gain_207 (8 to 12 V/V) at 8.53 to 11.49 V/V over its nine corners, the same figures as the whole amplifier's ac bench, with the bias block and the test path as schematics. A planted fault that merges the pair's n-well into the tail's VDD well is caught by LVS.
 
 ![molrodamp_core layout](doc/molrodamp_core_layout.png)
 
