@@ -99,7 +99,7 @@ On a fresh machine, run the commands below from the project's root.
 | `make picture` | writes doc/molrodamp_core_layout.png from the GDS |
 | `make test` | draws the core, runs the scripts' tests, then `signoff run` on each configuration in signoff/, and prints signoff/pending (this is what CI runs) |
 
-`.ci/run` installs the packages it needs, checks the tools, runs `make test` and prints its own time. A whole run in a clean clone took 126 s on 8 cores, most of it in the whole amplifier's configuration.
+`.ci/run` installs the packages it needs, checks the tools, runs `make test` and prints its own time. A whole run in a clean clone took 163 s on 8 cores, most of it in the whole amplifier's configuration.
 
 There are two configurations. signoff/molrodamp.toml holds every row of the specification on the whole amplifier, with the core extracted. signoff/molrodamp_core.toml checks the drawn core (DRC, LVS, extraction and the row core_gain_207).
 
