@@ -69,9 +69,9 @@ degeneration of the first cut             Ten res_high_po_5p73 units of 237 ohm 
 (res_generic_po, 24 ohm)                  one for the replica. The first cut's resistor was shorter than the
                                           generator draws, had no contact term in its model and an 8.5 %
                                           mismatch sigma. A res_high_po unit follows the res corner. Where the
-                                          res corner goes with the cap corner, as in every corner that signoff
-                                          can set, it raises A1 where a high MIM lowers Cant/Cf. The kit also
-                                          allows the two apart, and ``make crossed`` runs those corners.
+                                          res corner goes with the cap corner, it raises A1 where a high MIM
+                                          lowers Cant/Cf. The two can also move apart, and the corners
+                                          ff_hot_reslow and ss_cold_reshigh hold those cases.
 Cf sized at tt on the schematic           10 x 9.5 um, trimmed once on the extracted core, whose wiring
                                           lowered the gain by about 5 %.
 Rf Cf corner below 2 MHz                  About 2.7 MHz at tt with the smaller Cf, and 3.6 MHz with res and

@@ -92,7 +92,7 @@ the same, load and replica l=0.25 (built)                 8.94 to 11.32     1.27
 Degeneration that could not be drawn
 ------------------------------------
 
-The first cut degenerated the x load with a 2 x 1 um res_generic_po. That is shorter than the generator's 1.65 um minimum, its model has no term for its two poly contacts (152 ohm each in the extraction rules), and its mismatch sigma is 8.5 %. Under 10 seeds at tt the gain spanned 9.61 to 10.83 V/V (sigma 4.8 %). The degeneration is now ten res_high_po_5p73 units of 237 ohm in parallel, and the replica has one unit of the same size. Their heads are in the model, and each unit's area (5.73 x 2.9 um) brings the gain's sigma under mismatch to 1.1 % at tt (10 seeds, ``signoff run``, row gain_207_sigma). A triode nfet of the load's kind was tried first and matches better still, but its resistance follows process against the input's gm and gave the wider spread in the table above. A poly unit's resistance follows the res corner. Where the res corner goes with the cap corner, as in every corner that signoff can set, it raises A1 where a high MIM lowers Cant/Cf. Where they go apart the gain moves the other way, and ``make crossed`` runs those two corners outside CI on the extracted core (8.66 V/V at ff, 1.75 V and 70 C with res low and cap high, 11.69 V/V at ss, 1.75 V and 0 C with res high and cap low).
+The first cut degenerated the x load with a 2 x 1 um res_generic_po. That is shorter than the generator's 1.65 um minimum, its model has no term for its two poly contacts (152 ohm each in the extraction rules), and its mismatch sigma is 8.5 %. Under 10 seeds at tt the gain spanned 9.61 to 10.83 V/V (sigma 4.8 %). The degeneration is now ten res_high_po_5p73 units of 237 ohm in parallel, and the replica has one unit of the same size. Their heads are in the model, and each unit's area (5.73 x 2.9 um) brings the gain's sigma under mismatch to 1.1 % at tt (10 seeds, ``signoff run``, row gain_207_sigma). A triode nfet of the load's kind was tried first and matches better still, but its resistance follows process against the input's gm and gave the wider spread in the table above. A poly unit's resistance follows the res corner. Where the res corner goes with the cap corner, it raises A1 where a high MIM lowers Cant/Cf. Where they go apart the gain moves the other way. With Cf at 10 x 9.5 um the extracted core gave 8.66 V/V at ff, 1.75 V and 70 C with res low and cap high, and 11.69 V/V at ss, 1.75 V and 0 C with res high and cap low (``signoff sim signoff/molrodamp.toml ac``). Both are now project corners (ff_hot_reslow and ss_cold_reshigh), and Cf at 10 x 9.9 um centres the gain between them at 8.53 and 11.49 V/V (``signoff run``).
 
 Test ratio outside the schematic target at the cap-high corners
 ---------------------------------------------------------------
