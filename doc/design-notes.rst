@@ -113,7 +113,7 @@ A lower loop gain barely moves the ratio, because its phase at 207 MHz moves lat
 Gain lost to the drawn core's wiring
 ------------------------------------
 
-The first extraction of the drawn core, with Cf at 10 x 11 um, gave 8.50 to 10.53 V/V over the seven corners, against 8.94 to 11.32 V/V on the schematic, and 8.35 V/V for the lowest of ten mismatch seeds at ff_hot_high. ``signoff extract`` showed 532 fF of wiring on node x, most of it between the interleaved columns of the input array (119 fF to s1, 99 fF to p1) and the pair's fingers (105 fF to t). AOUT carries 248 fF, 154 fF of it to t in the pair's corridors. RFIN carries 118 fF, and 10.6 fF of that lies across Cf's own plates, which the MIM model leaves out, so Cf grows by about 5 %. Cf was trimmed to 10 x 9.5 um on the extracted netlist, which gives 9.04 to 11.17 V/V. The schematic now carries no wiring and gives 9.87 to 12.43 V/V, so it passes the 12 V/V limit at fast and ss_cold_low, and it is kept only for comparison.
+The first extraction of the drawn core, with Cf at 10 x 11 um, gave 8.50 to 10.53 V/V over the seven corners, against 8.94 to 11.32 V/V on the schematic, and 8.35 V/V for the lowest of ten mismatch seeds at ff_hot_high. ``signoff extract`` showed 532 fF of wiring on node x, most of it between the interleaved columns of the input array (119 fF to s1, 99 fF to p1) and the pair's fingers (105 fF to t). AOUT carries 248 fF, 154 fF of it to t in the pair's corridors. RFIN carries 118 fF, and 10.6 fF of that lies across Cf's own plates, which the MIM model leaves out, so Cf grows by about 5 %. Cf was trimmed to 10 x 9.5 um on the extracted netlist, which gave 9.04 to 11.17 V/V over those seven corners, and later to 10 x 9.9 um for the two corners with res and cap apart (see the next notes). The schematic now carries no wiring and gives 9.87 to 12.43 V/V, so it passes the 12 V/V limit at fast and ss_cold_low, and it is kept only for comparison.
 
 Moves of more than 2 % between the schematic and the extracted core
 --------------------------------------------------------------------
