@@ -1,7 +1,7 @@
 * molrodamp bench fixture
 
 .param aemf=1 atest=0 dumlevel=0 injlevel=0
-.param tone1=0 freq1=207meg tone2=0 freq2=210meg toneat=0
+.param tone1=0 freq1=207meg tone2=0 freq2=210meg toneat=0 testtone=0 testat=0
 .param supplystart=1 ramp=1u
 
 * supply through the package
@@ -19,7 +19,7 @@ rantenna emfsecond antenna 4
 cantenna antenna rfin 4p
 
 * tester at the TEST pin
-vtest testsource 0 dc 0 ac {atest}
+vtest testsource 0 dc 0 ac {atest} sin(0 {testtone} {freq1} {testat})
 rtest testsource test 50
 
 * mode inputs from chip logic

@@ -8,6 +8,10 @@ set tones {
     fundamental_high 210e6
     product_low 190e6
     product_high 220e6
+    difference 10e6
+    harmonic_low 400e6
+    sum 410e6
+    harmonic_high 420e6
 }
 set start 50e-9
 set span 100e-9
@@ -27,7 +31,7 @@ proc main {arguments} {
     }
     set wave [tone::load $path {v(out)}]
 
-    # Measure the four tones
+    # Measure the tones and products
     dict for {name frequency} $tones {
         set amplitude($name) [lindex [tone::measure $wave v(out) $frequency $start $span] 0]
     }
@@ -45,11 +49,25 @@ proc main {arguments} {
     }
     set worst [expr {max($dbc(product_low), $dbc(product_high))}]
 
+    # Relate the second-order products, which have no limit
+    foreach name {difference harmonic_low sum harmonic_high} {
+        if {$amplitude($name) == 0.0} {
+            error "$path: $name is exactly zero"
+        }
+        set dbc($name) [expr {20.0 * log10($amplitude($name) / $fundamental)}]
+    }
+    set harmonic [expr {max($dbc(harmonic_low), $dbc(harmonic_high))}]
+
     # Print only once every figure exists
     puts [format "im3_dbc = %.2f" $worst]
     puts [format "im3_low_dbc = %.2f" $dbc(product_low)]
     puts [format "im3_high_dbc = %.2f" $dbc(product_high)]
     puts [format "fund_mv = %.3f" [expr {1e3 * $fundamental}]]
+    puts [format "im2_dbc = %.2f" $dbc(difference)]
+    puts [format "im2_sum_dbc = %.2f" $dbc(sum)]
+    puts [format "hd2_dbc = %.2f" $harmonic]
+    puts [format "hd2_low_dbc = %.2f" $dbc(harmonic_low)]
+    puts [format "hd2_high_dbc = %.2f" $dbc(harmonic_high)]
 }
 
 if {[catch {main $argv} message]} {

@@ -108,6 +108,29 @@ expect_figures "im3 fundamentals 120 and 80 mV" im3.tcl [list $path] {
     fund_mv 100.0 0.05
 }
 
+# Measure second-order products
+#
+# 5 mV at 10 MHz is -26.02 dBc, 3 mV at 410 MHz -30.46 dBc, 2 mV -33.98 dBc and 1 mV -40.00 dBc.
+set path [file join $scratch second.txt]
+write_two_tone $path [concat $fundamentals {190e6 1e-4 10.0 220e6 1e-4 -70.0 10e6 5e-3 20.0 400e6 2e-3 0.0 410e6 3e-3 50.0 420e6 1e-3 -20.0}] 0.9
+expect_figures "second order, 400 MHz larger" im3.tcl [list $path] {
+    im3_dbc -60.0 0.05
+    im2_dbc -26.02 0.05
+    im2_sum_dbc -30.46 0.05
+    hd2_dbc -33.98 0.05
+    hd2_low_dbc -33.98 0.05
+    hd2_high_dbc -40.0 0.05
+}
+
+write_two_tone $path [concat $fundamentals {190e6 1e-4 10.0 220e6 1e-4 -70.0 10e6 1e-3 20.0 400e6 1e-3 0.0 410e6 3e-3 50.0 420e6 2e-3 -20.0}] 0.9
+expect_figures "second order, 420 MHz larger" im3.tcl [list $path] {
+    im3_dbc -60.0 0.05
+    im2_dbc -40.0 0.05
+    hd2_dbc -33.98 0.05
+    hd2_low_dbc -40.0 0.05
+    hd2_high_dbc -33.98 0.05
+}
+
 # Ignore offset and early disturbance
 set path [file join $scratch disturbed.txt]
 write_two_tone $path [concat $fundamentals {190e6 1e-4 10.0 220e6 1e-4 -70.0}] 0.9 disturbed
