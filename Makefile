@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: test scripts layout picture signoff typical clean
+.PHONY: test scripts layout picture signoff typical tester-limits clean
 
 # run what CI runs
 test: layout scripts signoff
@@ -60,6 +60,10 @@ typical:
 		signoff sim signoff/molrodamp.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
 	@signoff sim signoff/molrodamp_core.toml core --corner tt --samples 0
+
+# derive the tester's limits from the last signoff run
+tester-limits:
+	$(PYTHON_EXE) scripts/tester_limits.py build/signoff/molrodamp/spec/values.csv doc/tester_limits.csv
 
 clean:
 	rm -rf build spec

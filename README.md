@@ -84,7 +84,19 @@ The core is 349 x 122 um (42,686 um2). `signoff run signoff/molrodamp_core.toml`
 
 Magic writes every finger as a device of its own, 1301 in all, which made the whole amplifier's start-up bench run for about 20 minutes a corner. `make layout` therefore merges each device's fingers into one device of nf fingers (scripts/merge_fingers.tcl) and keeps every capacitance, and both configurations simulate that netlist through signoff's `extracted` key. Run once outside CI against Magic's own netlist, the merged one gives a gain within 0.4 % at tt, fast, slow_cold, fast_hot and ff_hot_high, and a test ratio within 0.001 at slow_cold and fast.
 
-What is not met or not built yet is listed, with its reason, in signoff/pending. The Verilog-A model, the test-mode sequencer and its flow, the tester limits and the datasheet are still to come.
+What is not met or not built yet is listed, with its reason, in signoff/pending. The Verilog-A model, the test-mode sequencer and its flow and the datasheet are still to come.
+
+## Tester limits
+
+In test mode the tester drives TEST with the antenna open (DUM and INJ high) and measures the gain Gt from TEST to OUT at 207 MHz. A part's antenna-path gain is then G = 4 Gt / R, where R is the test ratio. `make tester-limits` runs scripts/tester_limits.py on the values of the last `signoff run signoff/molrodamp.toml` and writes doc/tester_limits.csv. The script takes the lowest and the highest test ratio over the corners and widens each by the largest excursion of a mismatch sample about its own corner's value. The limits are then 2 R_high and 3 R_low, each rounded inwards to 0.001 V/V, so that every part that passes has a gain of 8 to 12 V/V at every ratio seen. The script stops with an error, and writes no file, when the window is empty or the values file is malformed.
+
+| figure | value | seen at |
+|---|---|---|
+| R_low | 0.94122 | ss_cold_reshigh (0.94177), less 0.00055 (tt sample 4 against tt) |
+| R_high | 1.08126 | slow_cold (1.08089), plus 0.00036 (tt sample 3 against tt) |
+| test-mode gain Gt at 207 MHz | 2.163 to 2.823 V/V | |
+
+These figures come from the values of the `signoff run` that gave the results above, with the core extracted and the bias block and the test path as schematics.
 
 ## Getting started
 
@@ -97,6 +109,7 @@ On a fresh machine, run the commands below from the project's root.
 | `make layout` | draws the core with Magic into build/gds/molrodamp_core.gds, extracts it with `signoff extract` and merges its fingers into build/extracted/molrodamp_core_merged.spice |
 | `make typical` | runs every bench at the typical corner and prints its figures (run `make layout` first) |
 | `make picture` | writes doc/molrodamp_core_layout.png from the GDS |
+| `make tester-limits` | writes doc/tester_limits.csv, the tester's limits on the test-mode gain, from the last `signoff run` |
 | `make test` | draws the core, runs the scripts' tests, then `signoff run` on each configuration in signoff/, and prints signoff/pending (this is what CI runs) |
 
 `.ci/run` installs the packages it needs, checks the tools, runs `make test` and prints its own time. A whole run in a clean clone took 163 s on 8 cores, most of it in the whole amplifier's configuration.
