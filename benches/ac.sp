@@ -10,6 +10,7 @@ set num_threads=1
 * sweep the antenna path
 ac dec 100 10meg 2g
 let gain = mag(v(out)/v(emf))
+wrdata ac_gain.txt gain
 
 * measure band edges
 meas ac gain_207 find gain at=207e6

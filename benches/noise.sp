@@ -12,6 +12,7 @@ noise v(out) vemf lin 67 174meg 240meg
 setplot noise2
 let vout_avg_nv = onoise_total/sqrt(66e6)*1e9
 print vout_avg_nv
+wrdata noise_density.txt noise1.onoise_spectrum
 .endc
 
 .end
