@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: test scripts layout picture signoff typical tester-limits clean
+.PHONY: test scripts layout picture signoff typical tester-limits plots clean
 
 # run what CI runs
 test: layout scripts signoff
@@ -64,6 +64,10 @@ typical:
 # derive the tester's limits from the last signoff run
 tester-limits:
 	$(PYTHON_EXE) scripts/tester_limits.py build/signoff/molrodamp/spec/values.csv doc/tester_limits.csv
+
+# draw the datasheet's plots from runs of the extracted core (needs gnuplot-nox)
+plots: build/extracted/molrodamp_core_merged.spice
+	tclsh scripts/plots.tcl
 
 clean:
 	rm -rf build spec
