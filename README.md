@@ -86,6 +86,27 @@ Magic writes every finger as a device of its own, 1301 in all, which made the wh
 
 What is not met or not built yet is listed, with its reason, in signoff/pending. The Verilog-A model, the test-mode sequencer and its flow and the datasheet are still to come.
 
+## Plots
+
+`make plots` runs scripts/plots.tcl, which runs `signoff sim signoff/molrodamp.toml BENCH --corner CORNER --samples 0` for each curve and draws it with gnuplot into doc/. Every run simulates the extracted core with the bias block and the test path as schematics, and the script stops if a run used the core's schematic, printed no figures or left no data file. `make plots` needs gnuplot-nox, which CI does not install because CI does not draw the plots. Each plot's title names its bench and the commit it was drawn from. The plots below were drawn from commit 4a906a8, and the runs printed the same figures as the results above.
+
+| plot | bench and corner | what it shows |
+|---|---|---|
+| doc/gain_corners.png | ac, every corner | gain from the antenna EMF to OUT from 10 MHz to 2 GHz, with the band and the 8 to 12 V/V limit |
+| doc/noise_density.png | noise, slow | output noise density at OUT from 174 to 240 MHz, the only span that the bench sweeps, with the band average that the bench prints |
+| doc/two_tone_spectrum.png | im3, slow | DFT of OUT over the 100 ns window from 50 ns in 10 MHz bins, relative to the mean fundamental |
+| doc/loop_gain.png | stab, tt | magnitude and phase of the loop gain with the antenna and in test mode, combined by scripts/loopgain.tcl |
+
+![gain at every corner](doc/gain_corners.png)
+
+![output noise density at slow](doc/noise_density.png)
+
+In the two-tone spectrum the third-order products at 190 and 220 MHz sit at -64.3 and -60.9 dBc, as the im3 bench prints. The second-order products are larger, -25 dBc at the 10 MHz difference tone and -31 to -38 dBc at 400, 410 and 420 MHz, read from the same run. The products at 600 to 630 MHz are of third order. The bins between them fall from -53 dBc at 20 MHz roughly as 1/f, which suggests that OUT's DC level still drifts across the window after the tones start at 0 ns. A longer run to confirm it was not made.
+
+![two-tone spectrum at slow](doc/two_tone_spectrum.png)
+
+![loop gain at tt](doc/loop_gain.png)
+
 ## Tester limits
 
 In test mode the tester drives TEST with the antenna open (DUM and INJ high) and measures the gain Gt from TEST to OUT at 207 MHz. A part's antenna-path gain is then G = 4 Gt / R, where R is the test ratio. `make tester-limits` runs scripts/tester_limits.py on the values of the last `signoff run signoff/molrodamp.toml` and writes doc/tester_limits.csv. The script takes the lowest and the highest test ratio over the corners and widens each by the largest excursion of a mismatch sample about its own corner's value. The limits are then 2 R_high and 3 R_low, each rounded inwards to 0.001 V/V, so that every part that passes has a gain of 8 to 12 V/V at every ratio seen. The script stops with an error, and writes no file, when the window is empty or the values file is malformed.
@@ -109,6 +130,7 @@ On a fresh machine, run the commands below from the project's root.
 | `make layout` | draws the core with Magic into build/gds/molrodamp_core.gds, extracts it with `signoff extract` and merges its fingers into build/extracted/molrodamp_core_merged.spice |
 | `make typical` | runs every bench at the typical corner and prints its figures (run `make layout` first) |
 | `make picture` | writes doc/molrodamp_core_layout.png from the GDS |
+| `make plots` | runs the benches that the datasheet's plots need on the extracted core and draws doc/gain_corners.png, doc/noise_density.png, doc/two_tone_spectrum.png and doc/loop_gain.png (needs gnuplot-nox) |
 | `make tester-limits` | writes doc/tester_limits.csv, the tester's limits on the test-mode gain, from the last `signoff run` |
 | `make test` | draws the core, runs the scripts' tests, then `signoff run` on each configuration in signoff/, and prints signoff/pending (this is what CI runs) |
 
