@@ -53,7 +53,10 @@ proc limits_expect {title values minimum maximum low high low_corner high_corner
         }
     }
     foreach {name corner} [list ratio_low_seen $low_corner ratio_high_seen $high_corner] {
-        report [regexp -line "^$name: $corner " $output] "$title, $name" "expected $corner in \"$output\""
+        if {![regexp -line "^$name: (.*)\$" $output -> seen]} {
+            set seen "not printed"
+        }
+        report [regexp "^$corner " $seen] "$title, $name" "\"$seen\", expected $corner"
     }
 
     # Read the data row back from the file

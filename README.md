@@ -121,7 +121,7 @@ These figures come from the values of the `signoff run` that gave the results ab
 
 ## Getting started
 
-You need the machine's sign-off tool, `signoff`. It runs the benches at every corner, judges each figure against the specification, checks the drawn core and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. You also need ngspice 45, Magic, netgen and KLayout, the SKY130 kit under $PDK_ROOT and tclsh 8.6. The layout picture needs KLayout's Python module ($PYTHON_EXE).
+You need the machine's sign-off tool, `signoff`. It runs the benches at every corner, judges each figure against the specification, checks the drawn core and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. You also need ngspice 45, Magic, netgen and KLayout, the SKY130 kit under $PDK_ROOT and tclsh 8.6. The layout picture needs KLayout's Python module ($PYTHON_EXE). The tester limits and their tests need Python 3 with its standard library only, and `make plots` needs gnuplot (Debian's gnuplot-nox).
 
 On a fresh machine, run the commands below from the project's root.
 
@@ -164,7 +164,7 @@ The top level only wires the leaf blocks. AOUT and FB are separate pins of the c
 
 ## Benches
 
-The decks in benches/ share one fixture (benches/fixture.sp): the antenna as an EMF source with 4 ohm and 4 pF, 1 pF on OUT, IREF from 0.1 mA with 1 Mohm in parallel, VDD through 0.2 ohm, TEST from 50 ohm at 0 V, and DUM and INJ through 100 ohm. The IM3, function and start-up benches hand their waveforms to scripts/im3.tcl and scripts/gain.tcl, and the loop-gain bench hands its probe runs to scripts/loopgain.tcl, which prints the phase margin, the gain margin and the loop gain at 207 MHz of both loops. `tclsh tests/run.tcl` tests those scripts and scripts/merge_fingers.tcl. A failing test case that must stay in is listed in tests/misses with its reason, and is then reported as a miss without failing the run. The list is empty.
+The decks in benches/ share one fixture (benches/fixture.sp): the antenna as an EMF source with 4 ohm and 4 pF, 1 pF on OUT, IREF from 0.1 mA with 1 Mohm in parallel, VDD through 0.2 ohm, TEST from 50 ohm at 0 V, and DUM and INJ through 100 ohm. The IM3, function and start-up benches hand their waveforms to scripts/im3.tcl and scripts/gain.tcl, and the loop-gain bench hands its probe runs to scripts/loopgain.tcl, which prints the phase margin, the gain margin and the loop gain at 207 MHz of both loops. `tclsh tests/run.tcl` tests those scripts, scripts/merge_fingers.tcl, the spectrum of scripts/spectrum.tcl and scripts/tester_limits.py (with $PYTHON_EXE when it is set, else python3). A failing test case that must stay in is listed in tests/misses with its reason, and is then reported as a miss without failing the run. The list is empty.
 
 | bench | what it measures |
 |---|---|
