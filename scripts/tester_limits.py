@@ -10,7 +10,6 @@ import sys
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 CORNER_ROW = "test_ratio"
 MISMATCH_ROW = "test_ratio_mismatch"
-NOMINAL_CORNER = "tt"
 
 # The specification's gain row at 207 MHz, and the test mode's share of it
 GAIN_MIN = 8.0
