@@ -7,10 +7,10 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: test scripts layout picture signoff typical clean
+.PHONY: test scripts layout picture cosim signoff typical clean
 
 # run what CI runs
-test: layout scripts signoff
+test: layout scripts cosim signoff
 
 # draw the core, extract it and merge its fingers
 layout: build/extracted/molrodamp_core_merged.spice
@@ -30,6 +30,13 @@ build/extracted/molrodamp_core_merged.spice: build/gds/molrodamp_core.gds script
 # draw the layout picture for the documents
 picture: build/gds/molrodamp_core.gds
 	$(PYTHON_EXE) scripts/layout_png.py $< doc/molrodamp_core_layout.png
+
+# compile the sequencer for ngspice's d_cosim (Icarus)
+cosim: build/cosim/molrodamp_ctrl_cosim.vvp
+
+build/cosim/molrodamp_ctrl_cosim.vvp: tb/molrodamp_ctrl_cosim.sv rtl/molrodamp_ctrl.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -o $@ $^
 
 # test the measurement scripts
 scripts:
