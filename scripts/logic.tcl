@@ -28,10 +28,22 @@ proc simulate {name program log} {
     set channel [open $log r]
     set text [read $channel]
     close $channel
+    set shown 0
+    set hidden 0
     foreach line [split $text "\n"] {
-        if {[string match "test *" $line] || [string match "FAIL *" $line] || [string match "UNKNOWN *" $line]} {
+        if {[string match "test *" $line]} {
             puts stderr "  $line"
+        } elseif {[string match "FAIL *" $line] || [string match "UNKNOWN *" $line]} {
+            if {$shown < 10} {
+                puts stderr "  $line"
+                incr shown
+            } else {
+                incr hidden
+            }
         }
+    }
+    if {$hidden > 0} {
+        puts stderr "  and $hidden more in $log"
     }
     if {$status} {
         error "$name: vvp failed: $message"

@@ -31,7 +31,7 @@ module molrodamp_ctrl_reset_tb;
         samples++;
         if (unknown > 0) begin
             unknown_outputs += unknown;
-            $display("UNKNOWN  %0t ns, %s: dum inj test_ready are %b%b%b", $time / 1000, where, dum, inj,
+            $display("UNKNOWN  %0.0f ns, %s: dum inj test_ready are %b%b%b", $realtime, where, dum, inj,
                      test_ready);
         end
     endtask
