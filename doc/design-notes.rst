@@ -150,3 +150,13 @@ Cf's top plate open after the trim (LVS)      The m4 stub to FB ended below the 
 vias painted to the metal's edge              A via painted over a whole overlap has no enclosure. Every via of
                                               the top cell is inset by 0.15 um.
 ============================================  ==================================================================
+
+Reset test passed an output without a reset value
+-------------------------------------------------
+
+The first reset test held rst_n high for two clock edges before asserting it. Those edges released the reset synchroniser, and the state decode's default branch turned the unknown state into the exit break, so every output was known before reset came. A copy with inj left out of reset passed with no unknown output. The test now asserts reset before the first clock edge with test_en unknown, and the same copy gives 17 unknown outputs (tests/cases/logic_inj_unreset.patch in ``tclsh tests/run.tcl``).
+
+Slack at each corner of the stock flow
+--------------------------------------
+
+The stock flow's final report gives the worst slack over both corners at once, and this OpenROAD's report_worst_slack has no corner option. A hook at the end of the final report (flow/corners.tcl) reads the worst setup and hold slack of each corner with sta::worst_slack_scene, with the routed parasitics loaded, and writes them to the report 6_corners.rpt that flow/flow.tcl reads.

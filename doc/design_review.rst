@@ -34,7 +34,7 @@ The first plan was reviewed before any design work by reviewers who had no part 
    * - No bench drives the transistors from the sequencer, so a wrong switch order or a short settle count passes every row.
      - major
      - A mode bench with the sequencer in d_cosim, at every corner.
-     - Not built yet, listed in signoff/pending.
+     - The sequencer's own orders and counts are checked in Icarus by the logic bench (logic_bench, 0 failed checks). The mode bench on transistors is not built yet, listed in signoff/pending.
    * - The IM3 budget added products of the same tones as powers.
      - minor
      - Budget in amplitude, tail of at least 2.5 mA.
@@ -42,7 +42,7 @@ The first plan was reviewed before any design work by reviewers who had no part 
    * - The settle count is sized without the charge that power-up leaves on the floating test capacitors.
      - major
      - The mode bench starts from a supply ramp with the antenna open and raises test_en soon after, at slow_cold with the 50 MHz clock, and the settle count is sized from that run.
-     - A schematic run at slow_cold shows the case: Cdum's plate holds 0.77 V after the ramp, DUM pulls RFIN to 0.16 V, OUT goes to 1.67 V and settles within 1 mV after 1.5 us. The sequencer and mode bench are not built yet, and the rule stands with them in signoff/pending.
+     - A schematic run at slow_cold shows the case: Cdum's plate holds 0.77 V after the ramp, DUM pulls RFIN to 0.16 V, OUT goes to 1.67 V and settles within 1 mV after 1.5 us. The sequencer is built with a settle count of 150 cycles (3 us at 50 MHz), which its logic bench checks exactly. The mode bench is not built yet, so the count is not yet sized from a transistor-level run, and the rule stands with it in signoff/pending.
    * - The start-up row passes an amplifier that never starts, because a settling time measured against the run's own end level accepts a stuck output.
      - major
      - Settling is measured against OUT from a separate operating point, and a drift before the tone counts as never settled. A 207 MHz tone after the ramp must show a gain of 8 to 12 (row startup_gain).

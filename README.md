@@ -84,11 +84,15 @@ The core is 349 x 122 um (42,686 um2). `signoff run signoff/molrodamp_core.toml`
 
 Magic writes every finger as a device of its own, 1301 in all, which made the whole amplifier's start-up bench run for about 20 minutes a corner. `make layout` therefore merges each device's fingers into one device of nf fingers (scripts/merge_fingers.tcl) and keeps every capacitance, and both configurations simulate that netlist through signoff's `extracted` key. Run once outside CI against Magic's own netlist, the merged one gives a gain within 0.4 % at tt, fast, slow_cold, fast_hot and ff_hot_high, and a test ratio within 0.001 at slow_cold and fast.
 
-What is not met or not built yet is listed, with its reason, in signoff/pending. The Verilog-A model, the test-mode sequencer and its flow, the tester limits and the datasheet are still to come.
+### Test-mode sequencer
+
+The sequencer molrodamp_ctrl drives DUM and INJ with a break of 4 cycles before and after INJ, and raises test_ready 150 cycles after INJ. Its Icarus bench counts 0 failed checks and its reset test 0 unknown outputs (`signoff sim signoff/molrodamp.toml logic`). Through the stock OpenROAD flow on sky130hd with a 20 ns clock and a 5 % derate, the routed layout has 0 violations and a worst slack of 14.414 ns (setup) and 0.310 ns (hold) at the slow corner and 15.470 ns and 0.149 ns at the fast one (`signoff sim signoff/molrodamp.toml flow`). The settle count is not yet sized from a transistor-level run. The Test-mode sequencer page in doc/ describes its timing, benches, flow and co-simulation.
+
+What is not met or not built yet is listed, with its reason, in signoff/pending. The Verilog-A model, the mode bench, the tester limits and the datasheet are still to come.
 
 ## Getting started
 
-You need the machine's sign-off tool, `signoff`. It runs the benches at every corner, judges each figure against the specification, checks the drawn core and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. You also need ngspice 45, Magic, netgen and KLayout, the SKY130 kit under $PDK_ROOT and tclsh 8.6. The layout picture needs KLayout's Python module ($PYTHON_EXE).
+You need the machine's sign-off tool, `signoff`. It runs the benches at every corner, judges each figure against the specification, checks the drawn core and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. You also need ngspice 45, Magic, netgen and KLayout, the SKY130 kit under $PDK_ROOT and tclsh 8.6. The sequencer needs Icarus Verilog 13 built with its libvvp (which ngspice's d_cosim loads), Yosys, OpenROAD and the stock OpenROAD flow in $FLOW_HOME. The layout picture needs KLayout's Python module ($PYTHON_EXE).
 
 On a fresh machine, run the commands below from the project's root.
 
@@ -97,7 +101,8 @@ On a fresh machine, run the commands below from the project's root.
 | `make layout` | draws the core with Magic into build/gds/molrodamp_core.gds, extracts it with `signoff extract` and merges its fingers into build/extracted/molrodamp_core_merged.spice |
 | `make typical` | runs every bench at the typical corner and prints its figures (run `make layout` first) |
 | `make picture` | writes doc/molrodamp_core_layout.png from the GDS |
-| `make test` | draws the core, runs the scripts' tests, then `signoff run` on each configuration in signoff/, and prints signoff/pending (this is what CI runs) |
+| `make cosim` | compiles the sequencer for ngspice's d_cosim into build/cosim/molrodamp_ctrl_cosim.vvp |
+| `make test` | draws the core, runs the scripts' tests, compiles the sequencer for d_cosim, then `signoff run` on each configuration in signoff/, and prints signoff/pending (this is what CI runs) |
 
 `.ci/run` installs the packages it needs, checks the tools, runs `make test` and prints its own time. A whole run in a clean clone took 163 s on 8 cores, most of it in the whole amplifier's configuration.
 
@@ -122,6 +127,7 @@ There are two configurations. signoff/molrodamp.toml holds every row of the spec
 | molrodamp_core | cells/molrodamp_core.sp | VDD VSS IN OUT AOUT FB VBP VBPC VBT VBNC |
 | molrodamp_bias | cells/molrodamp_bias.sp | VDD VSS IREF VBP VBPC VBT VBNC |
 | molrodamp_tpath | cells/molrodamp_tpath.sp | VDD VSS IN TEST DUM INJ |
+| molrodamp_ctrl | rtl/molrodamp_ctrl.sv | clk rst_n test_en dum inj test_ready |
 
 The core's layout is drawn by layout/molrodamp_core.tcl, which places three groups drawn by layout/molrodamp_input.tcl (the input array with its load, replica, degeneration and source units), layout/molrodamp_second.tcl (tail, pair and mirror) and layout/molrodamp_passives.tcl (Cf, Rf, Rz, the VREF filter and the decoupling). doc/architecture.rst describes the floorplan.
 
@@ -129,7 +135,7 @@ The top level only wires the leaf blocks. AOUT and FB are separate pins of the c
 
 ## Benches
 
-The decks in benches/ share one fixture (benches/fixture.sp): the antenna as an EMF source with 4 ohm and 4 pF, 1 pF on OUT, IREF from 0.1 mA with 1 Mohm in parallel, VDD through 0.2 ohm, TEST from 50 ohm at 0 V, and DUM and INJ through 100 ohm. The IM3, function and start-up benches hand their waveforms to scripts/im3.tcl and scripts/gain.tcl, and the loop-gain bench hands its probe runs to scripts/loopgain.tcl, which prints the phase margin, the gain margin and the loop gain at 207 MHz of both loops. `tclsh tests/run.tcl` tests those scripts and scripts/merge_fingers.tcl. A failing test case that must stay in is listed in tests/misses with its reason, and is then reported as a miss without failing the run. The list is empty.
+The decks in benches/ share one fixture (benches/fixture.sp): the antenna as an EMF source with 4 ohm and 4 pF, 1 pF on OUT, IREF from 0.1 mA with 1 Mohm in parallel, VDD through 0.2 ohm, TEST from 50 ohm at 0 V, and DUM and INJ through 100 ohm. The IM3, function and start-up benches hand their waveforms to scripts/im3.tcl and scripts/gain.tcl, and the loop-gain bench hands its probe runs to scripts/loopgain.tcl, which prints the phase margin, the gain margin and the loop gain at 207 MHz of both loops. `tclsh tests/run.tcl` tests those scripts, scripts/merge_fingers.tcl and scripts/logic.tcl. A failing test case that must stay in is listed in tests/misses with its reason, and is then reported as a miss without failing the run. The list is empty.
 
 | bench | what it measures |
 |---|---|
@@ -142,5 +148,7 @@ The decks in benches/ share one fixture (benches/fixture.sp): the antenna as an 
 | func | transient gain of a 20 mV tone at 207 MHz |
 | startup | settling after a 1 us supply ramp against a separate operating point, then the gain of a 207 MHz tone |
 | core | gain at 207 MHz of the core alone (extracted), wired with the schematic bias block and test path (signoff/molrodamp_core.toml) |
+| logic | the sequencer's self-checking bench and reset test in Icarus (scripts/logic.tcl), failed checks and unknown outputs |
+| flow | the sequencer through the stock OpenROAD flow (flow/flow.tcl), slack at the slow and fast corners and violations after routing |
 
 Further notes are in doc/design-notes.rst, and the design review's findings with the run that covers each are in doc/design_review.rst.
