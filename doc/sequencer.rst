@@ -66,6 +66,8 @@ Implementation
 
 ``tclsh flow/flow.tcl`` runs the stock OpenROAD flow on sky130hd (flow/config.mk, flow/molrodamp_ctrl.sdc) with two threads, under build/flow only. It times the slow Liberty corner (ss, 100 C, 1.60 V) and the fast one (ff, -40 C, 1.95 V), which lie outside the chip's 1.75 to 1.85 V and 0 to 70 C on both sides. The SDC sets a 20 ns clock, 4 ns of input and output delay and a derate of 5 % (0.95 early, 1.05 late). A hook at the end of the final report (flow/corners.tcl) writes the worst setup and hold slack of each corner with the routed parasitics, because the stock report gives only the worst over both. The slack includes the recovery and removal checks of the asynchronous resets.
 
+``tclsh flow/flow.tcl -reports FOLDER`` reads the three reports from a folder without running the flow, and ``tclsh tests/run.tcl`` checks that reader on known figures with the corners in both orders, on uneven derates and on reports that are missing, garbled or doubled.
+
 The figures below come from ``signoff sim signoff/molrodamp.toml flow --corner tt --samples 0`` on the routed layout.
 
 ====================================  =======  ============

@@ -22,8 +22,43 @@ proc read_figure {path pattern what} {
     return $value
 }
 
-proc main {} {
+# Read every figure from the flow's reports
+proc read_figures {sdc corners route} {
+    set number {(-?[0-9]+(?:\.[0-9]+)?)}
+    set early [read_figure $sdc "^set_timing_derate -early $number\$" "early derates"]
+    set late [read_figure $sdc "^set_timing_derate -late $number\$" "late derates"]
+    set derate [expr {min(100.0 * ($late - 1.0), 100.0 * (1.0 - $early))}]
+    foreach corner {slow fast} {
+        foreach check {setup hold} {
+            set slack($check,$corner) [read_figure $corners \
+                "^corner $corner $check: worst slack (?:max|min) $number\$" "$corner $check slack"]
+        }
+    }
+    set violations [read_figure $route \
+        "\"detailedroute__route__drc_errors\": $number,?\$" "route violations"]
+
+    # Print only once every figure exists
+    puts [format "derate_pct = %.1f" $derate]
+    foreach corner {slow fast} {
+        foreach check {setup hold} {
+            puts [format "%s_slack_%s_ns = %.3f" $check $corner $slack($check,$corner)]
+        }
+    }
+    puts [format "route_violations = %d" [expr {int($violations)}]]
+}
+
+proc main {arguments} {
     global env root stages
+
+    # Read the reports of a finished run alone, for the tests
+    if {[llength $arguments] == 2 && [lindex $arguments 0] eq "-reports"} {
+        set folder [lindex $arguments 1]
+        read_figures [file join $folder 6_final.sdc] [file join $folder 6_corners.rpt] \
+            [file join $folder 5_2_route.json]
+        return
+    } elseif {[llength $arguments] > 0} {
+        error "usage: flow.tcl ?-reports folder?"
+    }
 
     # Check the tools and the kit
     foreach tool {make yosys openroad} {
@@ -70,32 +105,11 @@ proc main {} {
     set results [file join $work results sky130hd molrodamp_ctrl base]
     set reports [file join $work reports sky130hd molrodamp_ctrl base]
     set logs [file join $work logs sky130hd molrodamp_ctrl base]
-    set number {(-?[0-9]+(?:\.[0-9]+)?)}
-    set sdc [file join $results 6_final.sdc]
-    set early [read_figure $sdc "^set_timing_derate -early $number\$" "early derates"]
-    set late [read_figure $sdc "^set_timing_derate -late $number\$" "late derates"]
-    set derate [expr {min(100.0 * ($late - 1.0), 100.0 * (1.0 - $early))}]
-    set corners [file join $reports 6_corners.rpt]
-    foreach corner {slow fast} {
-        foreach check {setup hold} {
-            set slack($check,$corner) [read_figure $corners \
-                "^corner $corner $check: worst slack (?:max|min) $number\$" "$corner $check slack"]
-        }
-    }
-    set violations [read_figure [file join $logs 5_2_route.json] \
-        "\"detailedroute__route__drc_errors\": $number,?\$" "route violations"]
-
-    # Print only once every figure exists
-    puts [format "derate_pct = %.1f" $derate]
-    foreach corner {slow fast} {
-        foreach check {setup hold} {
-            puts [format "%s_slack_%s_ns = %.3f" $check $corner $slack($check,$corner)]
-        }
-    }
-    puts "route_violations = [expr {int($violations)}]"
+    read_figures [file join $results 6_final.sdc] [file join $reports 6_corners.rpt] \
+        [file join $logs 5_2_route.json]
 }
 
-if {[catch {main} message]} {
+if {[catch {main $argv} message]} {
     puts stderr "flow: $message"
     exit 1
 }
