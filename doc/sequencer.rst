@@ -95,6 +95,8 @@ Co-simulation
     adac [ready_d inj_d dum_d] [test_ready inj dum] to_volts
     .model to_logic adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)
     .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/molrodamp_ctrl_cosim.vvp"] delay=1p
-    .model to_volts dac_bridge(out_low=0 out_high=1.8 t_rise=1n t_fall=1n)
+    .model to_volts dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
+
+The bridge's high level takes the corner's supply ({vdd}), and DUM and INJ should be fed from dum and inj through the same 100 ohm as in the bench fixture. signoff copies the compiled file into each run's folder, so ``make cosim`` must have run before ``signoff run``, which ``make test`` does. At the operating point the bridges' outputs are low, as in reset.
 
 The smoke deck tb/cosim_smoke.sp drives the sequencer from a 50 MHz clock, a reset released at 100 ns and test_en from 300 ns to 4 us. Run it from the project's root with ``ngspice -b tb/cosim_smoke.sp`` after ``make cosim``. It printed dum rising at 345.9 ns, inj at 425.9 ns and test_ready at 3425.9 ns, then test_ready and inj falling together at 4045.9 ns and dum at 4125.8 ns, which is a break of 4 cycles each way and a settle count of 150.
