@@ -7,10 +7,10 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: test scripts layout picture signoff typical clean
+.PHONY: test scripts layout model records picture signoff typical clean
 
 # run what CI runs
-test: layout scripts signoff
+test: layout model scripts signoff
 
 # draw the core, extract it and merge its fingers
 layout: build/extracted/molrodamp_core_merged.spice
@@ -26,6 +26,13 @@ build/extracted/molrodamp_core_merged.spice: build/gds/molrodamp_core.gds script
 	@echo "== signoff extract molrodamp_core"
 	signoff extract -D merged= signoff/molrodamp_core.toml molrodamp_core
 	tclsh scripts/merge_fingers.tcl build/extracted/molrodamp_core.spice $@
+
+# compile the loop model
+model: build/model/molrodamp.osdi
+
+build/model/molrodamp.osdi: model/molrodamp.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # draw the layout picture for the documents
 picture: build/gds/molrodamp_core.gds
