@@ -34,6 +34,12 @@ build/model/molrodamp.osdi: model/molrodamp.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
+# record the model's long runs with the slow corner's parameters
+records: layout model
+	signoff sim signoff/molrodamp.toml model --corner slow --samples 0
+	@mkdir -p doc/records
+	tclsh scripts/records.tcl build/signoff/molrodamp.sim.model/spec/model/slow/model_parameters.txt doc/records/model_slow.rst
+
 # draw the layout picture for the documents
 picture: build/gds/molrodamp_core.gds
 	$(PYTHON_EXE) scripts/layout_png.py $< doc/molrodamp_core_layout.png

@@ -81,6 +81,42 @@ current split from the replica ratio      The replica's 3 units of 101 would giv
                                           to about 1.37 and 3.64 mA, the currents the page gives.
 ========================================  ======================================================================
 
+Model
+-----
+
+model/molrodamp.va is the loop as a Verilog-A module, ``molrodamp_model`` with terminals IN, OUT, AOUT, FB and VSS, so that it stands in for the core in the benches' fixture. It is incremental about the operating point, so every node sits at 0 V at DC. OpenVAF compiles it (``make model``), and signoff loads it for every run. Only ``ddt`` is used, because OpenVAF's event and delay functions compile but give wrong results.
+
+The input stage sinks gm1 v + gm1_2 v^2 + gm1_3 v^3 from node x, where v is the voltage at IN. Node x has a conductance gm1/a1 and the capacitance that puts its pole at fx. Two unit-conductance nodes then give the excess factor kex (1 - s tzero)/(1 + s tpole), and the second stage drives gm2 times its output into AOUT, which has rout and cout to ground. Cf and Rf join FB to IN, Rz joins AOUT to OUT, and cwire is the core's wiring on OUT beside the bench's 1 pF. The forward gain from IN to AOUT in the loop is then
+
+.. code-block:: text
+
+    A = (gm2 Hx Hex + Yf) / (Yo + Yf + Yz)
+    Hx = -gm1 / (gm1/a1 + s Cx),   Hex = kex (1 - s tzero) / (1 + s tpole)
+    Yf = 1/rf + s cf,   Yo = 1/rout + s cout,   Yz = 1 / (rz + 1/(s (1 pF + cwire)))
+
+The model bench (scripts/model.tcl, with the arithmetic in scripts/modelfit.tcl) runs the transistors at the corner it is given and measures each parameter as the table says. Each short in the table is a 1 F capacitor through an ammeter, so the operating point stays that of the whole amplifier.
+
+==========  ===================================================================================
+parameter   measured as
+==========  ===================================================================================
+gm1         linear term of a quartic fitted to x's current while IN is swept by +/- 20 mV with
+            IN, x and AOUT held at their operating point
+gm1_2/_3    second- and third-order terms of the same fit
+a1          \|v(x)/v(IN)\| at 10 MHz with AOUT and OUT shorted
+fx          from x's capacitance at 207 MHz, the short-circuit current into x over v(x)
+cin         input admittance at 207 MHz in the closed loop, less the antenna's and Cf's currents
+cf, rf      current through the feedback into a shorted IN, at 207 MHz and at 100 kHz
+gm2         current into a shorted AOUT over v(x) at 10 MHz
+rout, cout  AOUT's admittance at 207 MHz with IN, x and OUT shorted, less Cf and Rz
+rz, cwire   current into a shorted OUT, and the closed loop's divider from AOUT to OUT
+kex, tpole, fitted by damped Gauss-Newton so that A matches the transistors' v(AOUT)/v(IN) at
+tzero       174, 207 and 240 MHz in log magnitude and phase
+==========  ===================================================================================
+
+cin is taken in the closed loop, not with x and AOUT shorted, because IN couples to x and to the cascode node s1, and in the loop that Miller part adds about 107 fF (8 %) at tt. The excess factor collects what the listed parts leave out, the phase of the input stage through its cascode, the mirror's pole and x's departure from one pole. On the extracted core it comes out as a right-half-plane zero of 97 to 125 ps and a kex of 1.02 to 1.03 over the nine corners, 7 to 9 degrees at 207 MHz. Only the product of gm2 and kex is fixed by the measurements.
+
+The bench then runs the model in the ac bench's fixture, and Tian's probe between AOUT and FB on both the model and the transistors. It prints err_db (the model's gain at 207 MHz over the transistors', in dB), phase_err_deg (the model's loop phase at 207 MHz less the transistors'), both gains and loop gains, and every parameter, and it fails if the compiled model and the fit's own equations differ by more than 0.01 dB.
+
 Layout
 ------
 

@@ -150,3 +150,18 @@ Cf's top plate open after the trim (LVS)      The m4 stub to FB ended below the 
 vias painted to the metal's edge              A via painted over a whole overlap has no enclosure. Every via of
                                               the top cell is inset by 0.15 um.
 ============================================  ==================================================================
+
+Model gain 0.12 dB high with the input capacitance of a shorted run
+-------------------------------------------------------------------
+
+The model bench first took cin from the input admittance with x and AOUT shorted, 1.339 pF at tt on the extracted core. With the excess phase fitted to the forward gain within 0.03 dB, the model still gave 10.28 V/V against the transistors' 10.14 V/V at 207 MHz (+0.12 dB). The input admittance in the closed loop, from the antenna's current less Cf's, was 1.446 pF, because IN couples to x and to the cascode node s1, and x swings about four times IN in the loop. cin is now taken in the closed loop, and the model gives 10.16 V/V (+0.018 dB) at tt (``signoff sim signoff/molrodamp.toml model --corner tt --samples 0``).
+
+Excess-phase fit singular at its start
+--------------------------------------
+
+The first fit started Gauss-Newton from no excess, where a pole and a zero move the phase alike and neither moves the magnitude, so its normal equations were singular. The fit now starts with all the lag in the zero and takes damped steps (Levenberg-Marquardt), and it repeats itself without the pole when the pole comes out negative. tests/test_model.tcl recovers a known zero, a known pole and a leading zero of the opposite sign.
+
+Model's distortion below the transistors'
+-----------------------------------------
+
+The model's only nonlinearity is the input stage's current. With the slow corner's parameters it gives -69.0 dBc of IM3 for two 10 mV tones, where the im3 bench gives -60.9 dBc on the extracted core, and a 10 MHz difference tone of -32.8 dBc at OUT where the transistors' waveform shows about -26 dBc. The x load's square law and the second stage, which the design notes above found to set most of the IM3, are not in the model. This is not fixed, and doc/records/model_slow.rst says so.

@@ -30,7 +30,7 @@ The first plan was reviewed before any design work by reviewers who had no part 
    * - The model leaves out 5 to 12 degrees of excess phase, which is 0.4 to 1.0 dB of gain near \|L\| = 1.
      - major
      - An excess-phase term fitted at 174, 207 and 240 MHz.
-     - model_gain. Not built yet, listed in signoff/pending.
+     - model_gain and the project row model_loop_phase at every corner, from the model bench on the extracted core. Passes: the model is within 0.013 to 0.031 dB of the transistors' gain and within 0.67 to 0.95 degrees of their loop phase at 207 MHz.
    * - No bench drives the transistors from the sequencer, so a wrong switch order or a short settle count passes every row.
      - major
      - A mode bench with the sequencer in d_cosim, at every corner.

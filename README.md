@@ -76,6 +76,28 @@ The other crossings that the specification's ranges allow were run once with the
 | tt, 1.8 V, 0 C | 10.71 | 1.010 |
 | tt, 1.8 V, 70 C | 9.71 | 1.011 |
 
+### The Verilog-A model
+
+model/molrodamp.va is the loop as equations (see doc/architecture.rst, section Model). The model bench measures every parameter from the transistors at the corner it is given, fits the excess phase to the forward gain at 174, 207 and 240 MHz, and runs the model in the ac bench's fixture. The table comes from `signoff sim signoff/molrodamp.toml model --corner CORNER --samples 0` at each corner, on the extracted core with the bias block and the test path as schematics. Each corner's run takes about 8 s on one thread.
+
+| corner | transistors (V/V) | model (V/V) | err_db (dB) | phase_err_deg (deg) |
+|---|---|---|---|---|
+| tt | 10.139 | 10.159 | +0.018 | -0.78 |
+| slow | 9.423 | 9.446 | +0.021 | -0.81 |
+| fast | 10.653 | 10.673 | +0.016 | -0.73 |
+| slow_cold | 10.184 | 10.202 | +0.015 | -0.76 |
+| fast_hot | 9.309 | 9.333 | +0.022 | -0.83 |
+| ff_hot_high | 8.893 | 8.925 | +0.031 | -0.95 |
+| ss_cold_low | 10.993 | 11.010 | +0.013 | -0.67 |
+| ff_hot_reslow | 8.528 | 8.552 | +0.024 | -0.86 |
+| ss_cold_reshigh | 11.488 | 11.508 | +0.015 | -0.74 |
+
+The specification's row model_gain holds err_db within 0.5 dB, and the project's row model_loop_phase holds phase_err_deg (the model's loop phase at 207 MHz against the transistors' Tian probe) within 3 degrees. The fitted excess phase is a right-half-plane zero of 107 ps at tt and 122 ps at slow, about 8 degrees at 207 MHz, with a gain factor kex of 1.03.
+
+The planted fault source_sink_half (tests/faults/source_sink_half.patch) draws the bias block's sink for the source units at half its width. On a patched copy, `signoff sim` gave a gm1 of 29.7 mS at tt where the clean bias gives 52.0 mS, and a gain_207 of 7.79 V/V at ff_hot_reslow, below the 8 V/V limit, so the fault's row is gain_207. The model still followed the transistors within 0.03 dB there at tt. `signoff run`'s own fault check was not run on it.
+
+`make records` runs the model bench at the slow corner and then the model's long runs, and writes doc/records/model_slow.rst. The model holds only the input stage's nonlinearity, so its distortion is lower than the transistors'. For two 10 mV tones at slow it gives -69.0 dBc of IM3, where the im3 bench gives -60.9 dBc on the extracted core, and its 10 MHz difference tone is -32.8 dBc where the transistors' waveform shows about -26 dBc. Use those records for the shape of the curves, not for the level. Below 5 mV a tone the IM3 column stops falling with the cube of the level, so those rows show the measurement's floor, whose cause was not analysed.
+
 ### Layout
 
 The core is 349 x 122 um (42,686 um2). `signoff run signoff/molrodamp_core.toml` passes Magic's full DRC, the kit's KLayout deck, netgen's LVS and the capacitance extraction, and holds core_gain_207 (8 to 12 V/V) at 8.53 to 11.49 V/V over its nine corners, the same figures as the whole amplifier's ac bench, with the bias block and the test path as schematics. A planted fault that merges the pair's n-well into the tail's VDD well is caught by LVS.
@@ -84,20 +106,22 @@ The core is 349 x 122 um (42,686 um2). `signoff run signoff/molrodamp_core.toml`
 
 Magic writes every finger as a device of its own, 1301 in all, which made the whole amplifier's start-up bench run for about 20 minutes a corner. `make layout` therefore merges each device's fingers into one device of nf fingers (scripts/merge_fingers.tcl) and keeps every capacitance, and both configurations simulate that netlist through signoff's `extracted` key. Run once outside CI against Magic's own netlist, the merged one gives a gain within 0.4 % at tt, fast, slow_cold, fast_hot and ff_hot_high, and a test ratio within 0.001 at slow_cold and fast.
 
-What is not met or not built yet is listed, with its reason, in signoff/pending. The Verilog-A model, the test-mode sequencer and its flow, the tester limits and the datasheet are still to come.
+What is not met or not built yet is listed, with its reason, in signoff/pending. The test-mode sequencer and its flow, the tester limits and the datasheet are still to come.
 
 ## Getting started
 
-You need the machine's sign-off tool, `signoff`. It runs the benches at every corner, judges each figure against the specification, checks the drawn core and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. You also need ngspice 45, Magic, netgen and KLayout, the SKY130 kit under $PDK_ROOT and tclsh 8.6. The layout picture needs KLayout's Python module ($PYTHON_EXE).
+You need the machine's sign-off tool, `signoff`. It runs the benches at every corner, judges each figure against the specification, checks the drawn core and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. You also need ngspice 45, OpenVAF, Magic, netgen and KLayout, the SKY130 kit under $PDK_ROOT and tclsh 8.6. The layout picture needs KLayout's Python module ($PYTHON_EXE).
 
 On a fresh machine, run the commands below from the project's root.
 
 | command | what it does |
 |---|---|
+| `make model` | compiles model/molrodamp.va with OpenVAF into build/model/molrodamp.osdi |
 | `make layout` | draws the core with Magic into build/gds/molrodamp_core.gds, extracts it with `signoff extract` and merges its fingers into build/extracted/molrodamp_core_merged.spice |
 | `make typical` | runs every bench at the typical corner and prints its figures (run `make layout` first) |
 | `make picture` | writes doc/molrodamp_core_layout.png from the GDS |
-| `make test` | draws the core, runs the scripts' tests, then `signoff run` on each configuration in signoff/, and prints signoff/pending (this is what CI runs) |
+| `make records` | runs the model bench at the slow corner, then the model's IM3 sweep and long two-tone spectrum, into doc/records/model_slow.rst |
+| `make test` | draws the core, compiles the model, runs the scripts' tests, then `signoff run` on each configuration in signoff/, and prints signoff/pending (this is what CI runs) |
 
 `.ci/run` installs the packages it needs, checks the tools, runs `make test` and prints its own time. A whole run in a clean clone took 163 s on 8 cores, most of it in the whole amplifier's configuration.
 
@@ -129,7 +153,7 @@ The top level only wires the leaf blocks. AOUT and FB are separate pins of the c
 
 ## Benches
 
-The decks in benches/ share one fixture (benches/fixture.sp): the antenna as an EMF source with 4 ohm and 4 pF, 1 pF on OUT, IREF from 0.1 mA with 1 Mohm in parallel, VDD through 0.2 ohm, TEST from 50 ohm at 0 V, and DUM and INJ through 100 ohm. The IM3, function and start-up benches hand their waveforms to scripts/im3.tcl and scripts/gain.tcl, and the loop-gain bench hands its probe runs to scripts/loopgain.tcl, which prints the phase margin, the gain margin and the loop gain at 207 MHz of both loops. `tclsh tests/run.tcl` tests those scripts and scripts/merge_fingers.tcl. A failing test case that must stay in is listed in tests/misses with its reason, and is then reported as a miss without failing the run. The list is empty.
+The decks in benches/ share one fixture (benches/fixture.sp): the antenna as an EMF source with 4 ohm and 4 pF, 1 pF on OUT, IREF from 0.1 mA with 1 Mohm in parallel, VDD through 0.2 ohm, TEST from 50 ohm at 0 V, and DUM and INJ through 100 ohm. The IM3, function and start-up benches hand their waveforms to scripts/im3.tcl and scripts/gain.tcl, and the loop-gain bench hands its probe runs to scripts/loopgain.tcl, which prints the phase margin, the gain margin and the loop gain at 207 MHz of both loops. The model bench writes its own decks from scripts/model.tcl and fits the model with scripts/modelfit.tcl. `tclsh tests/run.tcl` tests those scripts, the model fit and scripts/merge_fingers.tcl. A failing test case that must stay in is listed in tests/misses with its reason, and is then reported as a miss without failing the run. The list is empty.
 
 | bench | what it measures |
 |---|---|
@@ -142,5 +166,6 @@ The decks in benches/ share one fixture (benches/fixture.sp): the antenna as an 
 | func | transient gain of a 20 mV tone at 207 MHz |
 | startup | settling after a 1 us supply ramp against a separate operating point, then the gain of a 207 MHz tone |
 | core | gain at 207 MHz of the core alone (extracted), wired with the schematic bias block and test path (signoff/molrodamp_core.toml) |
+| model | command bench (scripts/model.tcl): measures the model's parameters on the transistors, fits its excess phase, and compares the model's gain and loop phase at 207 MHz with the transistors' |
 
 Further notes are in doc/design-notes.rst, and the design review's findings with the run that covers each are in doc/design_review.rst.
