@@ -2,7 +2,7 @@
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := ac test stab noise im3 power func startup
+BENCHES := ac test stab noise im3 power func startup model
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
@@ -68,7 +68,7 @@ signoff: | build
 	exit $$status
 
 # print every bench's figures at the typical corner
-typical:
+typical: model
 	@for bench in $(BENCHES); do \
 		signoff sim signoff/molrodamp.toml $$bench --corner tt --samples 0 || exit 1; \
 	done

@@ -571,6 +571,13 @@ proc modelfit::derive {folder} {
     lassign [polyfit $offsets $currents 4] constant gm1 gm1_2 gm1_3
     positive gm1 $gm1 "the input stage's transconductance"
 
+    # Check that the holds sat at the operating point, where they carry no current
+    set span [expr {[lindex $voltages end] - $middle}]
+    if {abs($constant) > 0.01 * $gm1 * $span} {
+        error [format "%s: the hold on x carries %g A at the sweep's middle, expected none at the operating point" \
+            [dict get $sweep path] [expr {-$constant}]]
+    }
+
     # Measure the first stage's gain and the capacitance at x
     set first_low [load [file join $folder first_low.txt] frequency {v(rfin) v(xcore.x)} 2]
     set a1 [magnitude [divide [at $first_low v(xcore.x) $low_frequency] [at $first_low v(rfin) $low_frequency]]]

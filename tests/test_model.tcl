@@ -30,7 +30,8 @@ proc model_write {path names rows} {
 #
 # Each file holds what the deck's run would give if the core were the
 # model's equations, so derive must return the parameters it was given.
-proc model_write_case {folder parameters} {
+# Offset is the hold's current at the sweep's middle, none at the operating point.
+proc model_write_case {folder parameters {offset_current 0.0}} {
     file mkdir $folder
     set feedback_of [list apply {{parameters frequency} {
         modelfit::add [list [expr {1.0 / [dict get $parameters rf]}] 0.0] \
@@ -41,7 +42,7 @@ proc model_write_case {folder parameters} {
     puts $channel " v-sweep           i(vholdx)        "
     for {set k -4} {$k <= 4} {incr k} {
         set offset [expr {0.005 * $k}]
-        set current [expr {1e-3 + [dict get $parameters gm1] * $offset + [dict get $parameters gm1_2] * $offset ** 2 \
+        set current [expr {$offset_current + [dict get $parameters gm1] * $offset + [dict get $parameters gm1_2] * $offset ** 2 \
             + [dict get $parameters gm1_3] * $offset ** 3}]
         puts $channel [format "% .10e % .10e " [expr {0.77 + $offset}] [expr {-$current}]]
     }
@@ -233,6 +234,12 @@ set folder [file join $scratch model_negative]
 model_write_case $folder [dict merge $model_known {rout -5000.0}]
 report [expr {[catch {modelfit::derive $folder} message] && [string match "*AOUT's conductance*" $message]}] \
     "negative AOUT resistance" $message
+
+# Fail on a sweep whose holds missed the operating point
+set folder [file join $scratch model_offset]
+model_write_case $folder $model_known 1e-4
+report [expr {[catch {modelfit::derive $folder} message] && [string match "*expected none at the operating point*" $message]}] \
+    "sweep off the operating point" $message
 
 # Refuse to run outside signoff
 set saved [array get env SIGNOFF_*]
