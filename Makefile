@@ -2,15 +2,15 @@
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := ac test stab noise im3 power func startup
+BENCHES := ac test stab noise im3 power func startup model
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: test scripts layout picture cosim signoff typical tester-limits plots clean
+.PHONY: test scripts layout model records picture cosim signoff typical tester-limits plots clean
 
 # run what CI runs
-test: layout scripts cosim signoff
+test: layout model scripts cosim signoff
 
 # draw the core, extract it and merge its fingers
 layout: build/extracted/molrodamp_core_merged.spice
@@ -26,6 +26,19 @@ build/extracted/molrodamp_core_merged.spice: build/gds/molrodamp_core.gds script
 	@echo "== signoff extract molrodamp_core"
 	signoff extract -D merged= signoff/molrodamp_core.toml molrodamp_core
 	tclsh scripts/merge_fingers.tcl build/extracted/molrodamp_core.spice $@
+
+# compile the loop model
+model: build/model/molrodamp.osdi
+
+build/model/molrodamp.osdi: model/molrodamp.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# record the model's long runs with the slow corner's parameters
+records: layout model
+	signoff sim signoff/molrodamp.toml model --corner slow --samples 0
+	@mkdir -p doc/records
+	tclsh scripts/records.tcl build/signoff/molrodamp.sim.model/spec/model/slow/model_parameters.txt doc/records/model_slow.rst
 
 # draw the layout picture for the documents
 picture: build/gds/molrodamp_core.gds
@@ -43,7 +56,7 @@ scripts:
 	tclsh tests/run.tcl
 
 # sign off every configuration, then print what is still open
-signoff: | build
+signoff: layout model cosim | build
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
@@ -62,7 +75,7 @@ signoff: | build
 	exit $$status
 
 # print every bench's figures at the typical corner
-typical:
+typical: model
 	@for bench in $(BENCHES); do \
 		signoff sim signoff/molrodamp.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
