@@ -2,7 +2,7 @@
 
 module molrodamp_ctrl #(
     parameter int BREAK_CYCLES = 4,     // 80 ns at 50 MHz, far above the switch drivers' edges
-    parameter int SETTLE_CYCLES = 150   // 3 us at 50 MHz, to be sized from the mode bench
+    parameter int SETTLE_CYCLES = 150   // 3 us at 50 MHz, see below
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -12,6 +12,9 @@ module molrodamp_ctrl #(
     output logic test_ready
 );
 
+    // Settle for 3 us at 50 MHz, because raising DUM after power-up drives OUT to about 1.4 V
+    // and the mode bench saw OUT back within 1 mV at most 1.7 us after INJ (ff_hot_high),
+    // which leaves 1.3 us of margin. A slower clock only lengthens the wait.
     localparam int LONGEST = (BREAK_CYCLES > SETTLE_CYCLES) ? BREAK_CYCLES : SETTLE_CYCLES;
     localparam int WIDTH = $clog2(LONGEST + 1);
 

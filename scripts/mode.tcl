@@ -3,7 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] tone.tcl]
 
 # Set the bench's timing
-set tone_at 5.2e-6
+set tone_at 4.6e-6
 set frequency 207e6
 set window_delay 150e-9
 set span [expr {29 / $frequency}]
@@ -11,22 +11,57 @@ set quiet 100e-9
 set band 1e-3
 set threshold 0.9
 
-# Find the first rise of a logic column through the threshold
-proc first_rise {wave name threshold} {
+# Find the first rise of a logic column through the threshold, and the fall after it
+proc edges {wave name threshold} {
     set first [dict get $wave first]
     set step [dict get $wave step]
     set values [dict get $wave columns $name]
     if {[lindex $values 0] >= $threshold} {
         error "[dict get $wave path]: $name starts high"
     }
+    set rise {}
     set index 0
     foreach value $values {
-        if {$value >= $threshold} {
-            return [expr {$first + $index * $step}]
+        if {$rise eq "" && $value >= $threshold} {
+            set rise [expr {$first + $index * $step}]
+        } elseif {$rise ne "" && $value < $threshold} {
+            return [list $rise [expr {$first + $index * $step}]]
         }
         incr index
     }
-    error "[dict get $wave path]: $name never rises"
+    if {$rise eq ""} {
+        error "[dict get $wave path]: $name never rises"
+    }
+    error "[dict get $wave path]: $name never falls"
+}
+
+# Average a column over one tone period, centred on each sample
+#
+# Returns the averaged values from start to the end of the data, so that a tone that
+# still leaks to OUT after the exit does not hide the DC level.
+proc smooth {wave name start period} {
+    set first [dict get $wave first]
+    set step [dict get $wave step]
+    set values [dict get $wave columns $name]
+    set width [expr {max(1, round($period / $step))}]
+    set half [expr {$width / 2}]
+    set begin [expr {int(ceil(($start - $first) / $step - 1e-6))}]
+    set count [llength $values]
+    if {$begin - $half < 0 || $begin + $width - $half > $count} {
+        error "[dict get $wave path]: no data for an average from [format %g $start] s"
+    }
+    set sum 0.0
+    for {set index [expr {$begin - $half}]} {$index < $begin - $half + $width} {incr index} {
+        set sum [expr {$sum + [lindex $values $index]}]
+    }
+    set averaged {}
+    for {set index $begin} {$index + $width - $half <= $count} {incr index} {
+        lappend averaged [expr {$sum / $width}]
+        if {$index + $width - $half < $count} {
+            set sum [expr {$sum + [lindex $values [expr {$index + $width - $half}]] - [lindex $values [expr {$index - $half}]]}]
+        }
+    }
+    return $averaged
 }
 
 # Find when a column last leaves a band round its final level
@@ -61,10 +96,10 @@ proc main {arguments} {
         error "SIGNOFF_DIR is not set and no file was given"
     }
     puts stderr "mode: reading $path"
-    set wave [tone::load $path {v(out) v(test) v(ready) gain_antenna}]
+    set wave [tone::load $path {v(out) v(test) v(test_ready) v(emfreference) v(outreference)}]
 
     # Time test_ready against OUT's settling before the tone
-    set ready [first_rise $wave v(ready) $threshold]
+    lassign [edges $wave v(test_ready) $threshold] ready leave
     if {$ready >= $tone_at} {
         error [format "%s: test_ready rises at %.3f us, after the tone starts at %.3f us" \
             $path [expr {1e6 * $ready}] [expr {1e6 * $tone_at}]]
@@ -82,17 +117,46 @@ proc main {arguments} {
     }
     set gain_test [expr {$output / $input}]
 
-    # Relate it to the antenna path
-    set antenna [lindex [dict get $wave columns gain_antenna] 0]
-    if {$antenna <= 0.0} {
+    # Relate it to the antenna path of the second amplifier
+    set emf [lindex [tone::measure $wave v(emfreference) $frequency $start $span] 0]
+    if {$emf == 0.0} {
+        error "$path: no tone on v(emfreference)"
+    }
+    set antenna [expr {[lindex [tone::measure $wave v(outreference) $frequency $start $span] 0] / $emf}]
+    if {$antenna <= 1e-6} {
         error "$path: antenna-path gain $antenna is not positive"
     }
-    foreach value [dict get $wave columns gain_antenna] {
-        if {$value != $antenna} {
-            error "$path: antenna-path gain is not one constant"
-        }
-    }
     set ratio [expr {$gain_test / (0.25 * $antenna)}]
+
+    # Time OUT's recovery after test_ready and INJ fall
+    if {$leave < $start + $span} {
+        error [format "%s: test_ready falls at %.3f us, inside the tone's window" $path [expr {1e6 * $leave}]]
+    }
+    set step [dict get $wave step]
+    set averaged [smooth $wave v(out) $leave [expr {1.0 / $frequency}]]
+    set tail [expr {round($quiet / $step)}]
+    if {[llength $averaged] < 2 * $tail} {
+        error [format "%s: less than %.0f ns of data after the exit" $path [expr {2e9 * $quiet}]]
+    }
+    set sum 0.0
+    foreach value [lrange $averaged end-[expr {$tail - 1}] end] {
+        set sum [expr {$sum + $value}]
+    }
+    set level [expr {$sum / $tail}]
+    set largest 0.0
+    set outside -1
+    set index 0
+    foreach value $averaged {
+        set deviation [expr {abs($value - $level)}]
+        set largest [expr {max($largest, $deviation)}]
+        if {$deviation > $band} {
+            set outside $index
+        }
+        incr index
+    }
+    set recovered [expr {$leave + ($outside + 1) * $step}]
+    puts stderr [format "mode: test_ready falls at %.3f us, OUT back within 1 mV of %.4f V at %.3f us" \
+        [expr {1e6 * $leave}] $level [expr {1e6 * $recovered}]]
 
     # Print only once every figure exists
     puts [format "ready_margin_us = %.3f" [expr {1e6 * ($ready - $settled)}]]
@@ -102,6 +166,8 @@ proc main {arguments} {
     puts [format "out_dc_v = %.4f" $final]
     puts [format "gain_test = %.4f" $gain_test]
     puts [format "gain_antenna = %.4f" $antenna]
+    puts [format "exit_step_mv = %.2f" [expr {1e3 * $largest}]]
+    puts [format "exit_settle_us = %.3f" [expr {1e6 * ($recovered - $leave)}]]
 }
 
 if {[catch {main $argv} message]} {
