@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: test scripts layout model records picture cosim signoff typical tester-limits plots clean
+.PHONY: test scripts layout model records picture cosim signoff typical tester-limits plots datasheet clean
 
 # run what CI runs
 test: layout model scripts cosim signoff
@@ -39,6 +39,11 @@ records: layout model
 	signoff sim signoff/molrodamp.toml model --corner slow --samples 0
 	@mkdir -p doc/records
 	tclsh scripts/records.tcl build/signoff/molrodamp.sim.model/spec/model/slow/model_parameters.txt doc/records/model_slow.rst
+
+# fill the datasheet's corner tables from the last signoff run and a schematic run
+datasheet: model cosim
+	signoff sim signoff/molrodamp.toml ac test --schematic --samples 0 --out build/signoff/schematic
+	tclsh scripts/corner_table.tcl build/signoff/schematic/spec build/signoff/molrodamp/spec doc/datasheet.rst
 
 # draw the layout picture for the documents
 picture: build/gds/molrodamp_core.gds

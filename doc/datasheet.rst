@@ -86,14 +86,112 @@ Hold test_en low. The sequencer keeps DUM and INJ low, so the plates of the test
 Test mode
 ---------
 
-Raise test_en with the antenna open. The sequencer raises DUM, which grounds a 3 pF dummy on RFIN in place of the antenna, then raises INJ after a break, which connects the 1 pF test capacitor to TEST, and raises test_ready once its settle count has run out. Drive TEST with a 207 MHz tone and measure the test-mode gain Gt from the TEST pin's voltage to OUT. A part whose Gt lies within the limits below has an antenna-path gain of 8 to 12 V/V at every test ratio seen over the corners and mismatch. Lower test_en to leave. The sequencer drops test_ready and INJ at once and DUM after the break.
+Raise test_en with the antenna open. The sequencer raises DUM, which grounds a 3 pF dummy on RFIN in place of the antenna, then raises INJ after a break of 4 cycles, which connects the 1 pF test capacitor to TEST, and raises test_ready 150 cycles later (3 us at 50 MHz). Drive TEST with a 207 MHz tone and measure the test-mode gain Gt from the TEST pin's voltage to OUT. Lower test_en to leave. The sequencer drops test_ready and INJ at once and DUM 4 cycles later, and OUT is back within 1 mV of its normal level about 0.6 us after that.
 
-.. tester limits begin
+The first entry after power-up drives OUT to about 1.4 V for a microsecond, because DUM grounds a plate that the supply ramp left charged. The settle count covers this with margin at every corner (the row mode_ready below). With a clock slower than 50 MHz the wait only grows.
 
-.. tester limits end
+A part has an antenna-path gain of 8 to 12 V/V at every test ratio seen over the corners and mismatch when its test-mode gain lies within the limits below. scripts/tester_limits.py derives them from the corner and mismatch runs of the test ratio R (the test-mode gain over 0.25 times the antenna-path gain). It takes the lowest and highest R over the corners, widens each by the largest move of a mismatch sample about its own corner, and sets the limits to 2 R_high and 3 R_low, rounded inwards. doc/tester_limits.csv holds them, as the script wrote them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - seen at
+   * - R_low
+     - 0.94122
+     - ss_cold_reshigh (0.94177), less 0.00055 for mismatch
+   * - R_high
+     - 1.08126
+     - slow_cold (1.08089), plus 0.00036 for mismatch
+   * - test-mode gain Gt at 207 MHz
+     - 2.163 to 2.823 V/V
+     - 
 
 Results
 -------
+
+The figures below come from ``signoff run signoff/molrodamp.toml`` with the core extracted, unless a line says otherwise. The corners are those of the specification, tt (1.8 V, 27 C), slow (ss, 1.75 V, 70 C, res and cap high), fast (ff, 1.85 V, 0 C, res and cap low) and slow_cold (ss, 1.75 V, 0 C, res and cap high), and five crossings that the project adds, all at 1.75 V. These are fast_hot (ff, 70 C, res and cap low), ff_hot_high (ff, 70 C, res and cap high), ss_cold_low (ss, 0 C, res and cap low), ff_hot_reslow (ff, 70 C, res low, cap high) and ss_cold_reshigh (ss, 0 C, res high, cap low).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - worst, and where
+   * - gain at 207 MHz (V/V)
+     - 8 to 12
+     - 10.14
+     - 8.53 (ff_hot_reslow) and 11.49 (ss_cold_reshigh)
+   * - gain at 174 and 240 MHz against 207 MHz (dB)
+     - within 2
+     - +0.54, -0.55
+     - +0.68, -0.68 (fast_hot)
+   * - output noise, 174 to 240 MHz (nV/rtHz)
+     - at most 22
+     - 
+     - 17.9 (slow)
+   * - phase margin with the antenna (deg)
+     - at least 45
+     - 109.1
+     - 100.9 (slow_cold)
+   * - phase margin in test mode (deg)
+     - at least 45
+     - 109.0
+     - 103.9 (slow_cold)
+   * - IM3, two 10 mV tones at 200 and 210 MHz (dBc)
+     - at most -50
+     - 
+     - -60.9 (slow)
+   * - supply power (mW)
+     - at most 20
+     - 14.7
+     - 
+   * - test ratio
+     - 0.9 to 1.1
+     - 1.010
+     - 0.942 (ss_cold_reshigh) and 1.081 (slow_cold)
+   * - test ratio after test_ready, mode bench
+     - 0.9 to 1.1
+     - 
+     - 
+   * - margin from OUT settling to test_ready (us)
+     - at least 0
+     - 
+     - 
+   * - transient gain of a 20 mV tone (V/V)
+     - 8 to 12
+     - 10.11
+     - 8.49 (ff_hot_reslow) and 11.44 (ss_cold_reshigh)
+   * - start-up, OUT within 20 mV (us)
+     - at most 20
+     - 1.89
+     - 2.29 (ff_hot_high)
+   * - gain under mismatch, 10 seeds (V/V)
+     - 8 to 12
+     - 9.92 to 10.32
+     - 8.35 to 8.69 (ff_hot_reslow)
+   * - gain's sigma over mean, 10 seeds at tt
+     - at most 0.015
+     - 0.0125
+     - 
+   * - test ratio under mismatch, 10 seeds at tt
+     - 0.9 to 1.1
+     - 1.0094 to 1.0104
+     - 
+   * - model gain against the transistors at 207 MHz (dB)
+     - within 0.5
+     - 
+     - 
+   * - model loop phase against the transistors at 207 MHz (deg)
+     - within 3
+     - 
+     - 
+
+The second-order products have no limit. The same two-tone run at slow gives a 10 MHz difference tone of -25.3 dBc, a sum tone at 410 MHz of -31.4 dBc and second harmonics at 400 and 420 MHz of -37.5 and -37.4 dBc at OUT. They lie outside the band but take part of the ADC's range.
+
+The schematic core carries no wiring, so its gain is 8 to 11 % higher than the extracted core's and it passes 12 V/V at ss_cold_low and ss_cold_reshigh. It is given only for comparison (``signoff sim signoff/molrodamp.toml ac test --schematic --samples 0``). The model column comes from the model bench, which fits the model at each corner to that corner's extracted core.
 
 .. corner tables begin
 
@@ -102,11 +200,31 @@ Results
 Model
 -----
 
+model/molrodamp.va describes the loop with the input stage's transconductance and its second- and third-order terms, its input capacitance, the first stage's gain and the pole at node x, the second stage into AOUT's resistance and capacitance, Cf, Rf, Rz and the load, and an excess-phase term. The model bench measures every parameter on the extracted core at the corner it is given and fits the excess phase to the forward gain at 174, 207 and 240 MHz. The architecture page gives the equations and how each parameter is measured.
+
+``make records`` uses the model at the slow corner for what CI cannot hold, IM3 against input level and a long two-tone spectrum. doc/records/model_slow.rst holds the results with the command that made them.
+
 Plots
 -----
+
+``make plots`` draws these from runs of the extracted core (scripts/plots.tcl, which needs gnuplot). Each title names its bench and corner.
+
+.. image:: gain_corners.png
+
+.. image:: noise_density.png
+
+.. image:: two_tone_spectrum.png
+
+.. image:: loop_gain.png
 
 Power and area
 --------------
 
+The amplifier takes 14.7 mW at tt and 1.8 V (8.17 mA), most of it in the input stage (3.6 mA), its x load (1.4 mA) and the second stage's tail (2.7 mA). The drawn core is 349 x 122 um (42,686 um2). The bias block and the test path are not drawn. The sequencer synthesises to 80 cells (861 um2) on sky130hd.
+
+.. image:: molrodamp_core_layout.png
+
 What is not met
 ---------------
+
+The stretch row for noise (16 nV/rtHz) is missed at 17.9 nV/rtHz. The stretch row for IM3 (-60 dBc) is met at -60.9 dBc. The design's own goal of a test ratio of 0.93 to 1.07, which leaves room inside the specification's 0.9 to 1.1, is missed at the corners with res and cap high (up to 1.081) after three recorded attempts. signoff/pending lists both with their reasons, and the design notes give the attempts.

@@ -175,3 +175,13 @@ Model's distortion below the transistors'
 -----------------------------------------
 
 The model's only nonlinearity is the input stage's current. With the slow corner's parameters it gives -69.0 dBc of IM3 for two 10 mV tones, where the im3 bench gives -60.9 dBc on the extracted core, and a 10 MHz difference tone of -32.8 dBc at OUT where the transistors' waveform shows about -26 dBc. The x load's square law and the second stage, which the design notes above found to set most of the IM3, are not in the model. This is not fixed, and doc/records/model_slow.rst says so.
+
+Mode bench voided by a second analysis
+--------------------------------------
+
+The first mode bench measured the antenna path with an ``ac`` run before the transient, then reset the circuit for the supply ramp. Icarus refuses to start a simulation twice ("This VVP simulation has already run and can not be reused"), and ngspice restarts every d_cosim instance at each analysis, so the transient ran with an empty sequencer and signoff voided the run on the warning. An ``ac`` run after the transient failed the same way. The bench now runs one transient only. It sets the ramp and the TEST tone with ``.param`` lines after the fixture instead of alterparam and reset, and it measures the antenna path on a second amplifier in the same run, with its own supply, antenna and load, in normal mode. At tt the second amplifier gives 10.15 V/V where the ac bench gives 10.14 V/V.
+
+Amplifier driven to the rail on entering test mode
+--------------------------------------------------
+
+The plates of Ctest and Cdum that face their switches float in normal mode, and after the supply ramp Cdum's plate sits well above ground. When DUM grounds it, the step couples through 3 pF into RFIN, and OUT runs up to about 1.4 V and stays there until the feedback resistor has carried the charge away. In the mode bench OUT came back within 1 mV of its test-mode level 1.3 us after INJ at tt and 1.7 us after INJ at ff_hot_high, the slowest corner of the three run (``signoff sim signoff/molrodamp.toml mode``). The circuit was left as it is, because only the first entry after power-up is slow and the tester waits for test_ready. The settle count of 150 cycles (3 us at 50 MHz) covers it with 1.3 us of margin, and the planted fault tests/faults/short_settle_count.patch (15 cycles) is caught by the row mode_ready.
