@@ -30,7 +30,7 @@ BREAK_CYCLES    4        cycles from dum rising to inj rising, and from inj fall
 SETTLE_CYCLES   150      cycles from inj rising to test_ready rising (3 us at 50 MHz)
 ==============  =======  ================================================================
 
-Both must be at least 1. The counter is as wide as the larger of the two needs. SETTLE_CYCLES is a first value. It must cover OUT's recovery after the dummy connects, which a schematic run at slow_cold after a supply ramp put at 1.5 us, and it will be sized from the mode bench on transistors.
+Both must be at least 1. The counter is as wide as the larger of the two needs. SETTLE_CYCLES covers OUT's recovery after the dummy connects. The first entry after a supply ramp is the slowest, because DUM then grounds a plate that the ramp left charged and OUT runs up to about 1.4 V. The mode bench below runs that case on transistors at every corner, and the count leaves the margin that its row mode_ready prints.
 
 Timing
 ------
@@ -88,6 +88,8 @@ Co-simulation
 
 ``make cosim`` compiles the sequencer for ngspice's d_cosim with Icarus into build/cosim/molrodamp_ctrl_cosim.vvp. The wrapper tb/molrodamp_ctrl_cosim.sv carries the ports as one input vector and one output vector, and the first node of each vector in the SPICE instance is its top bit. In a deck that signoff runs, name the file from $ROOT:
 
+The mode bench below uses these lines with the bridges' threshold at half the corner's supply.
+
 .. code-block:: text
 
     aadc [test_en rst_n clk] [test_en_d rst_n_d clk_d] to_logic
@@ -100,3 +102,9 @@ Co-simulation
 The bridge's high level takes the corner's supply ({vdd}), and DUM and INJ should be fed from dum and inj through the same 100 ohm as in the bench fixture. signoff copies the compiled file into each run's folder, so ``make cosim`` must have run before ``signoff run``, which ``make test`` does. At the operating point the bridges' outputs are low, as in reset.
 
 The smoke deck tb/cosim_smoke.sp drives the sequencer from a 50 MHz clock, a reset released at 100 ns and test_en from 300 ns to 4 us. Run it from the project's root with ``ngspice -b tb/cosim_smoke.sp`` after ``make cosim``. It printed dum rising at 345.9 ns, inj at 425.9 ns and test_ready at 3425.9 ns, then test_ready and inj falling together at 4045.9 ns and dum at 4125.8 ns, which is a break of 4 cycles each way and a settle count of 150.
+
+Mode bench
+----------
+
+benches/mode.sp runs the whole amplifier on transistors, with the core extracted, and the sequencer in d_cosim. A 50 MHz clock comes from a pulse source with 0.5 ns edges through 50 ohm, and the bridges switch at half the corner's supply. The supply ramps from zero in 1 us with the antenna open, reset is released at 1 us and test_en rises at 1.2 us. TEST carries 20 mV at 207 MHz from 4.6 us, and test_en falls at 5 us. A second amplifier in the same run, with its own supply, antenna and load and in normal mode, gives the antenna-path gain, because ngspice restarts the co-simulation at every analysis and Icarus cannot run twice. scripts/mode.tcl reads both and prints the margin from OUT settling within 1 mV to test_ready (ready_margin_us), the test ratio from a window of 29 cycles that starts 150 ns after the tone (ratio), and OUT's step and recovery after the exit (exit_step_mv, exit_settle_us). The rows mode_ready (at least 0 us) and mode_ratio (0.9 to 1.1) hold the first two at every corner, and the planted fault tests/faults/short_settle_count.patch (15 cycles, a count sized for a 5 MHz clock) must make mode_ready fail.
+
