@@ -184,4 +184,4 @@ The first mode bench measured the antenna path with an ``ac`` run before the tra
 Amplifier driven to the rail on entering test mode
 --------------------------------------------------
 
-The plates of Ctest and Cdum that face their switches float in normal mode, and after the supply ramp Cdum's plate sits well above ground. When DUM grounds it, the step couples through 3 pF into RFIN, and OUT runs up to about 1.4 V and stays there until the feedback resistor has carried the charge away. In the mode bench OUT came back within 1 mV of its test-mode level 1.3 us after INJ at tt and 1.7 us after INJ at ff_hot_high, the slowest corner of the three run (``signoff sim signoff/molrodamp.toml mode``). The circuit was left as it is, because only the first entry after power-up is slow and the tester waits for test_ready. The settle count of 150 cycles (3 us at 50 MHz) covers it with 1.3 us of margin, and the planted fault tests/faults/short_settle_count.patch (15 cycles) is caught by the row mode_ready.
+The plates of Ctest and Cdum that face their switches float in normal mode, and after the supply ramp Cdum's plate sits well above ground. When DUM grounds it, the step couples through 3 pF into RFIN, and OUT runs up to about 1.4 V and stays there until the feedback resistor has carried the charge away. In the mode bench OUT came back within 1 mV of its test-mode level between 1.0 us (ss_cold_low) and 1.7 us (ff_hot_high) after INJ over the nine corners (``signoff sim signoff/molrodamp.toml mode``, one corner a run). The circuit was left as it is, because only the first entry after power-up is slow and the tester waits for test_ready. The settle count of 150 cycles (3 us at 50 MHz) covers it with 1.3 us of margin, and the planted fault tests/faults/short_settle_count.patch (15 cycles) is caught by the row mode_ready.
