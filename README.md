@@ -19,35 +19,30 @@ molrodamp is an active-antenna preamplifier for a DAB Band III receiver (174 to 
 
 ## Results
 
-The core (molrodamp_core) is drawn and every row is judged with its extracted netlist. The bias block and the test path are still schematics. The figures below come from `make test`, which runs `signoff run signoff/molrodamp.toml`, with Cf at 10 x 9.9 um. The corners are tt (1.8 V, 27 C), slow (ss, 1.75 V, 70 C, res and cap high), fast (ff, 1.85 V, 0 C, res and cap low) and slow_cold (ss, 1.75 V, 0 C, res and cap high). The project adds five crossings as corners, all at 1.75 V: fast_hot (ff, 70 C, res and cap low), ff_hot_high (ff, 70 C, res and cap high), ss_cold_low (ss, 0 C, res and cap low), ff_hot_reslow (ff, 70 C, res low, cap high) and ss_cold_reshigh (ss, 0 C, res high, cap low). The last two hold the gain's extremes.
+The core (molrodamp_core) is drawn, and every row is judged on its extracted netlist with the bias block and the test path as schematics. doc/datasheet.rst gives the results at every corner with the schematic, extracted and model figures side by side, the DC output level, the tester's limits, power, area and plots. In short, from `signoff run signoff/molrodamp.toml` over nine corners:
 
-| row | limit | tt | slow | fast | slow_cold | fast_hot | ff_hot_high | ss_cold_low | ff_hot_reslow | ss_cold_reshigh |
-|---|---|---|---|---|---|---|---|---|---|---|
-| gain at 207 MHz (V/V) | 8 to 12 | 10.14 | 9.42 | 10.65 | 10.18 | 9.31 | 8.89 | 10.99 | 8.53 | 11.49 |
-| flatness at 174 MHz (dB) | within 2 | +0.54 | +0.52 | +0.57 | +0.45 | +0.68 | +0.53 | +0.59 | +0.55 | +0.57 |
-| flatness at 240 MHz (dB) | within 2 | -0.55 | -0.53 | -0.58 | -0.46 | -0.68 | -0.55 | -0.60 | -0.57 | -0.58 |
-| phase margin, antenna (deg) | at least 45 | 109.1 | 103.6 | 116.6 | 100.9 | 124.3 | 108.9 | 111.7 | 112.6 | 108.7 |
-| phase margin, test mode (deg) | at least 45 | 109.0 | 106.9 | 112.5 | 103.9 | 119.0 | 112.5 | 108.2 | 116.4 | 105.5 |
-| test ratio | 0.9 to 1.1 | 1.010 | 1.073 | 0.946 | 1.081 | 0.954 | 1.071 | 0.947 | 1.068 | 0.942 |
-| transient gain, 20 mV at 207 MHz (V/V) | 8 to 12 | 10.11 | 9.39 | 10.62 | 10.15 | 9.25 | 8.84 | 10.96 | 8.49 | 11.44 |
-| start-up settling (us) | at most 20 | 1.89 | 2.05 | 1.75 | 2.03 | 1.86 | 2.29 | 1.65 | 1.92 | 1.95 |
-| gain 2.8 us after the supply ramp (V/V) | 8 to 12 | 10.13 | 9.42 | 10.63 | 10.17 | 9.27 | 8.86 | 10.99 | 8.51 | 11.46 |
+| row | limit | extracted, worst |
+|---|---|---|
+| gain at 207 MHz (V/V) | 8 to 12 | 8.53 to 11.49 |
+| gain at 174 and 240 MHz against 207 MHz (dB) | within 2 | +0.68 and -0.68 |
+| output noise at slow (nV/rtHz) | at most 22 (stretch 16) | 17.9 |
+| phase margin, antenna and test mode (deg) | at least 45 | 100.9 |
+| IM3 at slow (dBc) | at most -50 (stretch -60) | -60.9 |
+| supply power at tt (mW) | at most 20 | 14.7 |
+| test ratio | 0.9 to 1.1 | 0.942 to 1.081 |
+| test ratio after test_ready, mode bench | 0.9 to 1.1 | 0.941 to 1.080 |
+| margin from OUT settling to test_ready (us) | at least 0 | 1.30 (ff_hot_high) |
+| model gain against the transistors (dB) | within 0.5 | +0.013 to +0.031 |
+| sequencer bench failures, unknown outputs | 0 | 0, 0 |
+| sequencer slack at the flow's slow and fast corners (ns) | at least 0 | 0.149 (hold, fast) |
 
-| row | limit | corner | extracted |
-|---|---|---|---|
-| output noise, 174 to 240 MHz (nV/rtHz) | at most 22 (stretch 16) | slow | 17.9 |
-| IM3, two 10 mV tones (dBc) | at most -50 (stretch -60) | slow | -60.9 |
-| supply power (mW) | at most 20 | tt | 14.7 |
-| gain under mismatch, 10 seeds (V/V) | 8 to 12 | tt | 9.92 to 10.32 |
-| gain under mismatch, 10 seeds (V/V) | 8 to 12 | ff_hot_reslow | 8.35 to 8.69 |
-| gain's sigma over mean, 10 seeds | at most 0.015 (project row) | tt | 0.0125 |
-| test ratio under mismatch, 10 seeds | 0.9 to 1.1 | tt | 1.0094 to 1.0104 |
+The design's own goal for the test ratio (0.93 to 1.07) is missed at the corners with res and cap high, and the noise stretch row is missed. signoff/pending lists both with their reasons, and nothing else is open.
 
-The schematic carries no wiring. With Cf at 10 x 9.5 um it gave 8 to 11 % more gain than the extracted core at each of the first seven corners (`signoff sim signoff/molrodamp.toml BENCH --schematic`), and it passes 12 V/V at fast and ss_cold_low, so it is kept only for comparison. The extracted core's wiring adds about 530 fF to node x, 250 fF to AOUT and 120 fF to RFIN, 10.6 fF of it across Cf. doc/design-notes.rst gives the moves of more than 2 %, measured with Cf at 10 x 9.5 um. The schematic was not run again after the last trim of Cf to 10 x 9.9 um.
-
-The margins that the design aims for on the extracted core are met for the gain (8.53 to 11.49 against 8.5 to 11.5 V/V, with almost no room at either end) and the phase margin (100.9 degrees at worst against 60). The test ratio's goal of 0.93 to 1.07 is missed at the corners with cap high (1.073, 1.081, 1.071), while the specification's limit of 0.9 to 1.1 holds. Three recorded attempts on the schematic did not close it, and doc/design-notes.rst gives the analysis.
+The schematic core carries no wiring and gives 8 to 11 % more gain than the extracted core, so it passes 12 V/V at ss_cold_low and ss_cold_reshigh. It is kept for comparison only. The extracted wiring adds about 530 fF to node x, 250 fF to AOUT and 120 fF to RFIN, 10.6 fF of it across Cf. doc/design-notes.rst explains the moves of more than 2 %, which were measured with Cf at 10 x 9.5 um, before its last trim to 10 x 9.9 um.
 
 The loop-gain bench also prints the loop gain at 207 MHz and the gain margin of both loops. On the extracted core, with the antenna, \|L(207 MHz)\| is 0.73 at -81.8 degrees at tt, 0.93 at -81.4 degrees at slow_cold and 0.52 at -84.0 degrees at fast_hot. The gain margin is 21.1 dB at worst (slow_cold) with the antenna.
+
+## Records outside CI
 
 ### The phantom zero
 
@@ -55,8 +50,8 @@ Rz (200 ohm) isolates the ADC's 1 pF from AOUT above the band, and its zero with
 
 | figure | tt, with Rz | tt, Rz shorted | slow_cold, with Rz | slow_cold, Rz shorted |
 |---|---|---|---|---|
-| phase margin, antenna (deg) | at least 45 | 110.5 (110.1) | 105.0 (105.2) | 118.3 (117.0) | 102.1 (103.1) | 126.5 (124.3) | 110.5 (110.1) | 113.2 (112.2) |
-| phase margin, test mode (deg) | at least 45 | 110.4 (110.2) | 108.3 (108.4) | 114.0 (113.2) | 105.2 (106.0) | 121.0 (119.3) | 114.1 (113.6) | 109.5 (109.1) |
+| phase margin, antenna (deg) | 110.5 | 104.7 | 102.1 | 93.7 |
+| phase margin, test mode (deg) | 110.4 | 104.4 | 105.2 | 97.4 |
 | loop phase at 207 MHz, antenna (deg) | -81.7 | -89.4 | -81.3 | -89.8 |
 | gain margin, antenna (dB) | 23.3 | 20.6 | 21.4 | 19.1 |
 | gain at 207 MHz (V/V) | 10.31 | 11.49 | 10.40 | 11.74 |
@@ -76,28 +71,6 @@ The other crossings that the specification's ranges allow were run once with the
 | tt, 1.8 V, 0 C | 10.71 | 1.010 |
 | tt, 1.8 V, 70 C | 9.71 | 1.011 |
 
-### The Verilog-A model
-
-model/molrodamp.va is the loop as equations (see doc/architecture.rst, section Model). The model bench measures every parameter from the transistors at the corner it is given, fits the excess phase to the forward gain at 174, 207 and 240 MHz, and runs the model in the ac bench's fixture. The table comes from `signoff sim signoff/molrodamp.toml model --corner CORNER --samples 0` at each corner, on the extracted core with the bias block and the test path as schematics. Each corner's run takes about 8 s on one thread.
-
-| corner | transistors (V/V) | model (V/V) | err_db (dB) | phase_err_deg (deg) |
-|---|---|---|---|---|
-| tt | 10.139 | 10.159 | +0.018 | -0.78 |
-| slow | 9.423 | 9.446 | +0.021 | -0.81 |
-| fast | 10.653 | 10.673 | +0.016 | -0.73 |
-| slow_cold | 10.184 | 10.202 | +0.015 | -0.76 |
-| fast_hot | 9.309 | 9.333 | +0.022 | -0.83 |
-| ff_hot_high | 8.893 | 8.925 | +0.031 | -0.95 |
-| ss_cold_low | 10.993 | 11.010 | +0.013 | -0.67 |
-| ff_hot_reslow | 8.528 | 8.552 | +0.024 | -0.86 |
-| ss_cold_reshigh | 11.488 | 11.508 | +0.015 | -0.74 |
-
-The specification's row model_gain holds err_db within 0.5 dB, and the project's row model_loop_phase holds phase_err_deg (the model's loop phase at 207 MHz against the transistors' Tian probe) within 3 degrees. The fitted excess phase is a right-half-plane zero of 107 ps at tt and 122 ps at slow, about 8 degrees at 207 MHz, with a gain factor kex of 1.03.
-
-The planted fault source_sink_half (tests/faults/source_sink_half.patch) draws the bias block's sink for the source units at half its width. On a patched copy, `signoff sim` gave a gm1 of 29.7 mS at tt where the clean bias gives 52.0 mS, and a gain_207 of 7.79 V/V at ff_hot_reslow, below the 8 V/V limit, so the fault's row is gain_207. The model still followed the transistors within 0.03 dB there at tt. `signoff run`'s own fault check was not run on it.
-
-`make records` runs the model bench at the slow corner and then the model's long runs, and writes doc/records/model_slow.rst. The model holds only the input stage's nonlinearity, so its distortion is lower than the transistors'. For two 10 mV tones at slow it gives -69.0 dBc of IM3, where the im3 bench gives -60.9 dBc on the extracted core, and its 10 MHz difference tone is -32.8 dBc where the transistors' waveform shows about -26 dBc. Use those records for the shape of the curves, not for the level. Below 5 mV a tone the IM3 column stops falling with the cube of the level, so those rows show the measurement's floor, whose cause was not analysed.
-
 ### Layout
 
 The core is 349 x 122 um (42,686 um2). `signoff run signoff/molrodamp_core.toml` passes Magic's full DRC, the kit's KLayout deck, netgen's LVS and the capacitance extraction, and holds core_gain_207 (8 to 12 V/V) at 8.53 to 11.49 V/V over its nine corners, the same figures as the whole amplifier's ac bench, with the bias block and the test path as schematics. A planted fault that merges the pair's n-well into the tail's VDD well is caught by LVS.
@@ -105,45 +78,6 @@ The core is 349 x 122 um (42,686 um2). `signoff run signoff/molrodamp_core.toml`
 ![molrodamp_core layout](doc/molrodamp_core_layout.png)
 
 Magic writes every finger as a device of its own, 1301 in all, which made the whole amplifier's start-up bench run for about 20 minutes a corner. `make layout` therefore merges each device's fingers into one device of nf fingers (scripts/merge_fingers.tcl) and keeps every capacitance, and both configurations simulate that netlist through signoff's `extracted` key. Run once outside CI against Magic's own netlist, the merged one gives a gain within 0.4 % at tt, fast, slow_cold, fast_hot and ff_hot_high, and a test ratio within 0.001 at slow_cold and fast.
-
-### Test-mode sequencer
-
-The sequencer molrodamp_ctrl drives DUM and INJ with a break of 4 cycles before and after INJ, and raises test_ready 150 cycles after INJ. Its Icarus bench counts 0 failed checks and its reset test 0 unknown outputs (`signoff sim signoff/molrodamp.toml logic`). Through the stock OpenROAD flow on sky130hd with a 20 ns clock and a 5 % derate, the routed layout has 0 violations and a worst slack of 14.414 ns (setup) and 0.310 ns (hold) at the slow corner and 15.470 ns and 0.149 ns at the fast one (`signoff sim signoff/molrodamp.toml flow`). The settle count is not yet sized from a transistor-level run. The Test-mode sequencer page in doc/ describes its timing, benches, flow and co-simulation.
-
-What is not met or not built yet is listed, with its reason, in signoff/pending. The mode bench and the datasheet are still to come.
-
-## Plots
-
-`make plots` runs scripts/plots.tcl, which runs `signoff sim signoff/molrodamp.toml BENCH --corner CORNER --samples 0` for each curve and draws it with gnuplot into doc/. Every run simulates the extracted core with the bias block and the test path as schematics, and the script stops if a run used the core's schematic, printed no figures or left no data file. `make plots` needs gnuplot-nox, which CI does not install because CI does not draw the plots. Each plot's title names its bench and the commit it was drawn from. The plots below were drawn from commit 4a906a8, and the runs printed the same figures as the results above.
-
-| plot | bench and corner | what it shows |
-|---|---|---|
-| doc/gain_corners.png | ac, every corner | gain from the antenna EMF to OUT from 10 MHz to 2 GHz, with the band and the 8 to 12 V/V limit |
-| doc/noise_density.png | noise, slow | output noise density at OUT from 174 to 240 MHz, the only span that the bench sweeps, with the band average that the bench prints |
-| doc/two_tone_spectrum.png | im3, slow | DFT of OUT over the 100 ns window from 50 ns in 10 MHz bins, relative to the mean fundamental |
-| doc/loop_gain.png | stab, tt | magnitude and phase of the loop gain with the antenna and in test mode, combined by scripts/loopgain.tcl |
-
-![gain at every corner](doc/gain_corners.png)
-
-![output noise density at slow](doc/noise_density.png)
-
-In the two-tone spectrum the third-order products at 190 and 220 MHz sit at -64.3 and -60.9 dBc, as the im3 bench prints. The second-order products are larger, -25 dBc at the 10 MHz difference tone and -31 to -38 dBc at 400, 410 and 420 MHz, read from the same run. The products at 600 to 630 MHz are of third order. The bins between them fall from -53 dBc at 20 MHz roughly as 1/f, which suggests that OUT's DC level still drifts across the window after the tones start at 0 ns. A longer run to confirm it was not made.
-
-![two-tone spectrum at slow](doc/two_tone_spectrum.png)
-
-![loop gain at tt](doc/loop_gain.png)
-
-## Tester limits
-
-In test mode the tester drives TEST with the antenna open (DUM and INJ high) and measures the gain Gt from TEST to OUT at 207 MHz. A part's antenna-path gain is then G = 4 Gt / R, where R is the test ratio. `make tester-limits` runs scripts/tester_limits.py on the values of the last `signoff run signoff/molrodamp.toml` and writes doc/tester_limits.csv. The script takes the lowest and the highest test ratio over the corners and widens each by the largest excursion of a mismatch sample about its own corner's value. The limits are then 2 R_high and 3 R_low, each rounded inwards to 0.001 V/V, so that every part that passes has a gain of 8 to 12 V/V at every ratio seen. The script stops with an error, and writes no file, when the window is empty or the values file is malformed.
-
-| figure | value | seen at |
-|---|---|---|
-| R_low | 0.94122 | ss_cold_reshigh (0.94177), less 0.00055 (tt sample 4 against tt) |
-| R_high | 1.08126 | slow_cold (1.08089), plus 0.00036 (tt sample 3 against tt) |
-| test-mode gain Gt at 207 MHz | 2.163 to 2.823 V/V | |
-
-These figures come from the values of the `signoff run` that gave the results above, with the core extracted and the bias block and the test path as schematics.
 
 ## Getting started
 
@@ -166,17 +100,6 @@ On a fresh machine, run the commands below from the project's root.
 `.ci/run` installs the packages it needs, checks the tools, runs `make test` and prints its own time. A whole run in a clean clone took 163 s on 8 cores, most of it in the whole amplifier's configuration. That was before the model bench and its fault were added. The model bench takes about 8 s a corner on one core, and the fault reruns gain_207 at every corner, but no whole run has been timed with them.
 
 There are two configurations. signoff/molrodamp.toml holds every row of the specification on the whole amplifier, with the core extracted. signoff/molrodamp_core.toml checks the drawn core (DRC, LVS, extraction and the row core_gain_207).
-
-## Ports
-
-| port | direction | function |
-|---|---|---|
-| VDD, VSS | supply | 1.75 to 1.85 V |
-| IREF | input | 0.1 mA reference current into the chip |
-| RFIN | input | antenna |
-| TEST | input | tester's signal, 0 V DC, used in test mode |
-| OUT | output | ADC input, about 0.65 V DC untrimmed |
-| DUM, INJ | input | 1.8 V logic; both high for test mode with the antenna open |
 
 ## Blocks
 
@@ -211,4 +134,26 @@ The decks in benches/ share one fixture (benches/fixture.sp): the antenna as an 
 | flow | the sequencer through the stock OpenROAD flow (flow/flow.tcl), slack at the slow and fast corners and violations after routing |
 | model | command bench (scripts/model.tcl): measures the model's parameters on the transistors, fits its excess phase, and compares the model's gain and loop phase at 207 MHz with the transistors' |
 
-Further notes are in doc/design-notes.rst, and the design review's findings with the run that covers each are in doc/design_review.rst.
+Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project. It must make the named row or check fail.
+
+| fault | slip | caught by |
+|---|---|---|
+| dummy_switch_polarity | the dummy switch's gate wired to the first inverter, so Cdum is grounded in normal mode and floats in test mode | test_ratio |
+| source_sink_half | the bias block's sink for the source units drawn with 4 um fingers instead of 8 um, which halves the input stage's current and moves the model's gm1 from 52.0 to 29.7 mS at tt | gain_207 (7.79 V/V at ff_hot_reslow) |
+| rz_bypassed | the core's AOUT and FB wired to OUT, so Rz carries no current and the gain rises by about 12 % | gain_207 (12.99 V/V at ss_cold_reshigh) |
+| short_settle_count | the settle count sized for a 5 MHz clock (15 cycles) | mode_ready (-1.0 us at tt) |
+| inj_with_dum | the sequencer goes from idle straight to the settle count, so INJ rises with DUM | logic_bench (188 failed checks) |
+| pair_well_on_vdd | the pair's n-well merged into the tail's VDD well in the layout (signoff/molrodamp_core.toml) | LVS |
+
+## Documents
+
+| document | contents |
+|---|---|
+| doc/datasheet.rst | user guide and results per corner |
+| doc/architecture.rst | the circuit as built, the model's equations, the floorplan |
+| doc/sequencer.rst | the test-mode sequencer, its benches, flow and co-simulation, and the mode bench |
+| doc/design-notes.rst | each design failure with its cause and fix |
+| doc/design_review.rst | the design review's findings and the run that covers each |
+| doc/records/model_slow.rst | the model's IM3 against input level and long two-tone spectrum at slow |
+| doc/tester_limits.csv | the tester's limits on the test-mode gain, written by scripts/tester_limits.py |
+
