@@ -94,6 +94,7 @@ On a fresh machine, run the commands below from the project's root.
 | `make records` | runs the model bench at the slow corner, then the model's IM3 sweep and long two-tone spectrum, into doc/records/model_slow.rst |
 | `make plots` | runs the benches that the datasheet's plots need on the extracted core and draws doc/gain_corners.png, doc/noise_density.png, doc/two_tone_spectrum.png and doc/loop_gain.png (needs gnuplot-nox) |
 | `make tester-limits` | writes doc/tester_limits.csv, the tester's limits on the test-mode gain, from the last `signoff run` |
+| `make datasheet` | runs the ac and test benches on the schematic core and fills the datasheet's corner tables from that run and the last `signoff run` (scripts/corner_table.tcl) |
 | `make cosim` | compiles the sequencer for ngspice's d_cosim into build/cosim/molrodamp_ctrl_cosim.vvp |
 | `make test` | draws the core, compiles the model, runs the scripts' tests, compiles the sequencer for d_cosim, then `signoff run` on each configuration in signoff/, and prints signoff/pending (this is what CI runs) |
 
@@ -117,7 +118,7 @@ The top level only wires the leaf blocks. AOUT and FB are separate pins of the c
 
 ## Benches
 
-The decks in benches/ share one fixture (benches/fixture.sp): the antenna as an EMF source with 4 ohm and 4 pF, 1 pF on OUT, IREF from 0.1 mA with 1 Mohm in parallel, VDD through 0.2 ohm, TEST from 50 ohm at 0 V, and DUM and INJ through 100 ohm. The IM3, function and start-up benches hand their waveforms to scripts/im3.tcl and scripts/gain.tcl, and the loop-gain bench hands its probe runs to scripts/loopgain.tcl, which prints the phase margin, the gain margin and the loop gain at 207 MHz of both loops. The model bench writes its own decks from scripts/model.tcl and fits the model with scripts/modelfit.tcl. `tclsh tests/run.tcl` tests those scripts, the model fit, scripts/merge_fingers.tcl, scripts/logic.tcl, the report reader of flow/flow.tcl, the spectrum of scripts/spectrum.tcl and scripts/tester_limits.py (with $PYTHON_EXE when it is set, else python3). A failing test case that must stay in is listed in tests/misses with its reason, and is then reported as a miss without failing the run. The list is empty.
+The decks in benches/ share one fixture (benches/fixture.sp): the antenna as an EMF source with 4 ohm and 4 pF, 1 pF on OUT, IREF from 0.1 mA with 1 Mohm in parallel, VDD through 0.2 ohm, TEST from 50 ohm at 0 V, and DUM and INJ through 100 ohm. The IM3, function and start-up benches hand their waveforms to scripts/im3.tcl and scripts/gain.tcl, and the loop-gain bench hands its probe runs to scripts/loopgain.tcl, which prints the phase margin, the gain margin and the loop gain at 207 MHz of both loops. The model bench writes its own decks from scripts/model.tcl and fits the model with scripts/modelfit.tcl. `tclsh tests/run.tcl` tests those scripts, the model fit, scripts/merge_fingers.tcl, scripts/logic.tcl, the report reader of flow/flow.tcl, scripts/mode.tcl, scripts/corner_table.tcl, the spectrum of scripts/spectrum.tcl and scripts/tester_limits.py (with $PYTHON_EXE when it is set, else python3). A failing test case that must stay in is listed in tests/misses with its reason, and is then reported as a miss without failing the run. The list is empty.
 
 | bench | what it measures |
 |---|---|
@@ -132,6 +133,7 @@ The decks in benches/ share one fixture (benches/fixture.sp): the antenna as an 
 | core | gain at 207 MHz of the core alone (extracted), wired with the schematic bias block and test path (signoff/molrodamp_core.toml) |
 | logic | the sequencer's self-checking bench and reset test in Icarus (scripts/logic.tcl), failed checks and unknown outputs |
 | flow | the sequencer through the stock OpenROAD flow (flow/flow.tcl), slack at the slow and fast corners and violations after routing |
+| mode | the whole amplifier with the sequencer in Icarus (d_cosim) after a supply ramp with the antenna open: margin from OUT settling to test_ready, test ratio after test_ready, OUT's recovery after the exit (scripts/mode.tcl) |
 | model | command bench (scripts/model.tcl): measures the model's parameters on the transistors, fits its excess phase, and compares the model's gain and loop phase at 207 MHz with the transistors' |
 
 Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project. It must make the named row or check fail.
