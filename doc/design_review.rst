@@ -14,19 +14,19 @@ The first plan was reviewed before any design work by reviewers who had no part 
    * - Two integrating nodes in the band (x behind a current-source load, and AOUT). At \|L\| of 1.35 the phase margin is 7 to 24 degrees and flatness reaches -4 and +5 dB.
      - blocker
      - Node x is low impedance, loaded by a diode of the input's kind, so AOUT alone integrates in the band.
-     - stab at every corner in both modes prints \|L\| and its phase at 207 MHz. Passes: phase margin 102.1 degrees at worst, loop phase -79 to -85 degrees, gain margin 21.4 dB at worst. ac flatness passes within 0.71 dB. noise at slow passes at 18.2 nV/rtHz.
+     - stab at every corner in both modes prints \|L\| and its phase at 207 MHz. Passes: phase margin 100.9 degrees at worst (slow_cold), loop phase -81.4 to -84.0 degrees at tt, slow_cold and fast_hot, gain margin 21.1 dB at worst. ac flatness passes within 0.68 dB. noise at slow passes at 17.9 nV/rtHz.
    * - A loop-gain window of 1.2 to 1.5 leaves the test ratio no margin over the MIM spread (1.10 at slow_cold, 0.90 at fast).
      - blocker
      - \|L(207 MHz)\| of 0.8 to 1.0 at tt with phase no later than -95 degrees, INJ switch at most 25 ohm at slow, test gain taken from the TEST pin's voltage, floating plates counted in normal mode.
-     - test at every corner and 10 mismatch seeds. Passes the 0.9 to 1.1 limit: 0.948 to 1.080 over the seven corners, and 1.0097 to 1.0107 under mismatch. Misses the 0.93 to 1.07 target at slow (1.072), slow_cold (1.080) and ff_hot_high (1.070), after three recorded attempts (design notes, and signoff/pending). The crossing of ff at 0 C with res and cap high, run once outside CI, gives 1.081.
+     - test at every corner and 10 mismatch seeds. Passes the 0.9 to 1.1 limit: 0.942 to 1.081 over the nine corners, and 1.0094 to 1.0104 under mismatch. The mode bench, with the sequencer switching the transistors, gives 0.941 to 1.080. Misses the 0.93 to 1.07 target at slow (1.073), slow_cold (1.081) and ff_hot_high (1.071), after three recorded attempts (design notes, and signoff/pending). The crossing of ff at 0 C with res and cap high, run once outside CI with Cf at 10 x 9.5 um, gave 1.081.
    * - Cf sized for T = 0.8 at -90 degrees gives a gain of 14.2 at tt.
      - blocker
      - Cf sized from the loop's complex T.
-     - ac at tt. Passes: 10.31.
+     - ac at tt. Passes: 10.14 on the extracted core.
    * - The loop probe has no place to go while AOUT and FB are inside the core.
      - blocker
      - AOUT and FB are separate core pins, one net in molrodamp.sp. The stab deck wires the leaf blocks itself.
-     - stab with the probe at zero gives 10.174 at tt, equal to ac's gain. The margin code is tested on loops of known margin in tests/test_loopgain.tcl, which passes. The run on the extracted core waits for the layout.
+     - stab on the extracted core at every corner. With the probe at zero it gives 10.139 V/V at tt, equal to ac's gain_207. The margin code is tested on loops of known margin in tests/test_loopgain.tcl, which passes.
    * - The model leaves out 5 to 12 degrees of excess phase, which is 0.4 to 1.0 dB of gain near \|L\| = 1.
      - major
      - An excess-phase term fitted at 174, 207 and 240 MHz.
@@ -34,23 +34,23 @@ The first plan was reviewed before any design work by reviewers who had no part 
    * - No bench drives the transistors from the sequencer, so a wrong switch order or a short settle count passes every row.
      - major
      - A mode bench with the sequencer in d_cosim, at every corner.
-     - The sequencer's own orders and counts are checked in Icarus by the logic bench (logic_bench, 0 failed checks). The mode bench on transistors is not built yet, listed in signoff/pending.
+     - The mode bench (benches/mode.sp) runs the extracted core with the sequencer in d_cosim at every corner, and the rows mode_ready and mode_ratio hold its margin to test_ready (at least 1.30 us, at ff_hot_high) and its test ratio (0.941 to 1.080). The planted fault short_settle_count (15 cycles) makes mode_ready fail (-1.0 us at tt). The sequencer's own orders and counts are checked in Icarus by the logic bench (logic_bench, 0 failed checks), and the planted fault inj_with_dum makes it fail.
    * - The IM3 budget added products of the same tones as powers.
      - minor
      - Budget in amplitude, tail of at least 2.5 mA.
-     - im3 at slow. Passes: -60.5 dBc. On the first cut's schematic, runs at the other corners and at the fast, hot, low-supply crossing gave -55.2 to -61.4 dBc. They were not run again on the extracted core.
+     - im3 at slow. Passes: -60.9 dBc on the extracted core. On the first cut's schematic, runs at the other corners and at the fast, hot, low-supply crossing gave -55.2 to -61.4 dBc. They were not run again on the extracted core.
    * - The settle count is sized without the charge that power-up leaves on the floating test capacitors.
      - major
      - The mode bench starts from a supply ramp with the antenna open and raises test_en soon after, at slow_cold with the 50 MHz clock, and the settle count is sized from that run.
-     - A schematic run at slow_cold shows the case: Cdum's plate holds 0.77 V after the ramp, DUM pulls RFIN to 0.16 V, OUT goes to 1.67 V and settles within 1 mV after 1.5 us. The sequencer is built with a settle count of 150 cycles (3 us at 50 MHz), which its logic bench checks exactly. The mode bench is not built yet, so the count is not yet sized from a transistor-level run, and the rule stands with it in signoff/pending.
+     - A schematic run at slow_cold first showed the case: Cdum's plate holds 0.77 V after the ramp, DUM pulls RFIN to 0.16 V, OUT goes to 1.67 V and settles within 1 mV after 1.5 us. The mode bench now runs it on the extracted core at every corner. OUT is back within 1 mV 1.0 to 1.7 us after INJ, and the settle count of 150 cycles (3 us at 50 MHz) leaves at least 1.30 us (row mode_ready, ff_hot_high).
    * - The start-up row passes an amplifier that never starts, because a settling time measured against the run's own end level accepts a stuck output.
      - major
      - Settling is measured against OUT from a separate operating point, and a drift before the tone counts as never settled. A 207 MHz tone after the ramp must show a gain of 8 to 12 (row startup_gain).
-     - startup at every corner. Passes: 1.65 to 2.27 us, and a gain of 9.01 to 11.16 after the ramp.
+     - startup at every corner. Passes: 1.65 to 2.29 us, and a gain of 8.51 to 11.46 after the ramp.
    * - Degenerating the x load with poly carries the resistor corner into A1, which the specification pairs with the cap corner, so \|L\| spreads by about 2.4 over the corners. The gain at the fast, hot, low-supply crossing falls toward 8 V/V and the test ratio at slow_cold passes 1.07.
      - minor
      - Less degeneration (49 to 24 ohm), a 10 pF VREF capacitor and a wider input. The suggested triode-nfet degeneration was not tried.
-     - The crossing, run on the schematic, gave 7.46 V/V before the fix and 8.34 V/V after it, and is now the project's corner fast_hot in every row (9.43 V/V on the extracted core). The degeneration is now made of res_high_po units (see the findings below), and the test ratio at slow_cold is still 1.080 against the 1.07 target.
+     - The crossing, run on the schematic, gave 7.46 V/V before the fix and 8.34 V/V after it, and is now the project's corner fast_hot in every row (9.31 V/V on the extracted core). The degeneration is now made of res_high_po units (see the findings below), and the test ratio at slow_cold is still 1.080 against the 1.07 target.
    * - The tail without a cascode is squeezed at slow_cold, where the degeneration's drop raises x by about 70 mV. The tail has 0.18 V against the 0.19 V that its Vdsat and 50 mV need.
      - minor
      - Tail widened to 0.75 uA/um (four 900 um parts), with its bias reference at the same density.
@@ -89,8 +89,8 @@ The first plan was reviewed before any design work by reviewers who had no part 
      - ac and test run once outside CI on Magic's own netlist against the merged one: the gain within 0.4 % at tt, fast, slow_cold, fast_hot and ff_hot_high, and the test ratio within 0.001 at slow_cold and fast.
    * - The im3 waveform at slow shows the 10 MHz difference tone at -26 dBc and the second harmonics at -31 to -37 dBc at OUT.
      - minor
-     - Not yet done. The im3 script still prints only the third-order products. The second-order figures come with the datasheet.
-     - Listed with the datasheet in signoff/pending. IM3 at slow on the extracted core passes at -60.5 dBc.
+     - scripts/im3.tcl prints im2_dbc (10 MHz), im2_sum_dbc (410 MHz) and hd2_dbc (the worse of 400 and 420 MHz), with no limit, and the datasheet shows them with the two-tone spectrum. tests/test_tone.tcl holds known answers with either harmonic the larger.
+     - im3 at slow on the extracted core: IM3 -60.9 dBc, im2 -25.3 dBc, sum tone -31.4 dBc, hd2 -37.4 dBc.
    * - The degeneration's argument assumed that the res corner moves with the cap corner. The kit lets them move apart. At ff, 1.75 V, 70 C with res low and cap high the gain fell to 8.66 V/V, and at ss, 1.75 V, 0 C with res high and cap low it rose to 11.69 V/V (found by the review of the changes, run on the extracted core).
      - major
      - Both crossings are project corners (ff_hot_reslow and ss_cold_reshigh) in both configurations, and Cf was trimmed to 10 x 9.9 um to centre the gain between them.
