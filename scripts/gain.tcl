@@ -8,7 +8,7 @@ set start 250e-9
 set span [expr {29 / $frequency}]
 
 proc main {arguments} {
-    global env frequency start span
+    global frequency start span
 
     # Read the options
     set prefix ""
@@ -29,15 +29,7 @@ proc main {arguments} {
     }
 
     # Find the waveform
-    if {[llength $arguments] == 1} {
-        set path [lindex $arguments 0]
-    } elseif {[llength $arguments] > 1} {
-        error "usage: gain.tcl ?-start seconds? ?-prefix word? ?-name file? ?path?"
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set path [file join $env(SIGNOFF_DIR) $name]
-    } else {
-        error "SIGNOFF_DIR is not set and no file was given"
-    }
+    set path [tone::waveform_path $arguments $name {gain.tcl ?-start seconds? ?-prefix word? ?-name file? ?path?}]
     set wave [tone::load $path {v(emf) v(out)}]
 
     # Measure input and output

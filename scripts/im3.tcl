@@ -17,18 +17,10 @@ set start 50e-9
 set span 100e-9
 
 proc main {arguments} {
-    global env tones start span
+    global tones start span
 
     # Find the waveform
-    if {[llength $arguments] == 1} {
-        set path [lindex $arguments 0]
-    } elseif {[llength $arguments] > 1} {
-        error "usage: im3.tcl ?im3.txt?"
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set path [file join $env(SIGNOFF_DIR) im3.txt]
-    } else {
-        error "SIGNOFF_DIR is not set and no file was given"
-    }
+    set path [tone::waveform_path $arguments im3.txt {im3.tcl ?im3.txt?}]
     set wave [tone::load $path {v(out)}]
 
     # Measure the tones and products

@@ -83,18 +83,10 @@ proc settle_time {wave name stop quiet band} {
 }
 
 proc main {arguments} {
-    global env tone_at frequency window_delay span quiet band threshold
+    global tone_at frequency window_delay span quiet band threshold
 
     # Find the waveform
-    if {[llength $arguments] == 1} {
-        set path [lindex $arguments 0]
-    } elseif {[llength $arguments] > 1} {
-        error "usage: mode.tcl ?mode.txt?"
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set path [file join $env(SIGNOFF_DIR) mode.txt]
-    } else {
-        error "SIGNOFF_DIR is not set and no file was given"
-    }
+    set path [tone::waveform_path $arguments mode.txt {mode.tcl ?mode.txt?}]
     puts stderr "mode: reading $path"
     set wave [tone::load $path {v(out) v(test) v(test_ready) v(emfreference) v(outreference)}]
 

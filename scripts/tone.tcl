@@ -11,6 +11,22 @@ namespace eval tone {
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
+# Find a post step's waveform
+#
+# Takes the script's remaining arguments, which may name the file, or else finds
+# name in the run folder that signoff gives in SIGNOFF_DIR.
+proc tone::waveform_path {arguments name usage} {
+    global env
+    if {[llength $arguments] == 1} {
+        return [lindex $arguments 0]
+    } elseif {[llength $arguments] > 1} {
+        error "usage: $usage"
+    } elseif {[info exists env(SIGNOFF_DIR)]} {
+        return [file join $env(SIGNOFF_DIR) $name]
+    }
+    error "SIGNOFF_DIR is not set and no file was given"
+}
+
 # Load an ngspice wrdata file
 #
 # Expects wrdata after linearize, with wr_singlescale and wr_vecnames set.
