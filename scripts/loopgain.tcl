@@ -1,5 +1,7 @@
 # Loop-gain measurement
 
+source [file join [file dirname [file normalize [info script]]] tone.tcl]
+
 # Set the modes and constants
 set modes {antenna test}
 set band_centre 207e6
@@ -11,17 +13,12 @@ set frequency_tolerance 1e-6
 # Refuse a start far from 0 degrees, because the phase is unwrapped from there.
 set start_phase_limit 45.0
 
-# Match numbers by pattern, because string is double also takes nan, inf and hex.
-set number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-
 # Load an ngspice wrdata file of complex vectors
 #
 # Expects an AC run written with wr_singlescale and wr_vecnames, which gives
 # each vector a real and an imaginary column under its name. Returns a dict of
 # path, frequencies and columns (name to a list of real and imaginary pairs).
 proc load {path names} {
-    global number_pattern
-
     # Read the text
     if {![file exists $path]} {
         error "$path: file not found"
@@ -53,19 +50,7 @@ proc load {path names} {
     set line_number 1
     foreach line [lrange $lines 1 end] {
         incr line_number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != $width} {
-            error "$path: line $line_number has [llength $fields] fields, expected $width"
-        }
-
-        # Read each field as decimal, because expr takes a leading 0 as octal
-        set numbers {}
-        foreach field $fields {
-            if {![regexp $number_pattern $field] || abs([scan $field %g]) > 1e300} {
-                error "$path: line $line_number: \"$field\" is not a finite number"
-            }
-            lappend numbers [scan $field %g]
-        }
+        set numbers [tone::row $path $line_number $line $width]
 
         set frequency [lindex $numbers 0]
         if {$frequency <= 0.0} {

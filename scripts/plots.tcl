@@ -121,18 +121,7 @@ proc read_columns {path width} {
     set line_number 0
     foreach line [split [string trimright $text "\n"] "\n"] {
         incr line_number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != $width} {
-            error "$path: line $line_number has [llength $fields] fields, expected $width"
-        }
-        set numbers {}
-        foreach field $fields {
-            if {![regexp $tone::number_pattern $field] || [scan $field %g number] != 1 || abs($number) > 1e300} {
-                error "$path: line $line_number: \"$field\" is not a finite number"
-            }
-            lappend numbers $number
-        }
-        lappend rows $numbers
+        lappend rows [tone::row $path $line_number $line $width]
     }
     if {[llength $rows] < 2} {
         error "$path: [llength $rows] data rows, expected at least 2"

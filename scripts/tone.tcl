@@ -27,13 +27,32 @@ proc tone::waveform_path {arguments name usage} {
     error "SIGNOFF_DIR is not set and no file was given"
 }
 
+# Read one row of numbers
+#
+# Checks the count of fields and converts each with scan, because expr reads a
+# leading zero as octal.
+proc tone::row {path line_number line width} {
+    variable number_pattern
+    set fields [regexp -all -inline {\S+} $line]
+    if {[llength $fields] != $width} {
+        error "$path: line $line_number has [llength $fields] fields, expected $width"
+    }
+    set numbers {}
+    foreach field $fields {
+        if {![regexp $number_pattern $field] || [scan $field %g number] != 1 || abs($number) > 1e300} {
+            error "$path: line $line_number: \"$field\" is not a finite number"
+        }
+        lappend numbers $number
+    }
+    return $numbers
+}
+
 # Load an ngspice wrdata file
 #
 # Expects wrdata after linearize, with wr_singlescale and wr_vecnames set.
 # Returns a dict of path, first, step, count and columns (name to values).
 proc tone::load {path names} {
     variable step_tolerance
-    variable number_pattern
 
     # Read the text
     if {![file exists $path]} {
@@ -68,18 +87,7 @@ proc tone::load {path names} {
     set line_number 1
     foreach line [lrange $lines 1 end] {
         incr line_number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != $width} {
-            error "$path: line $line_number has [llength $fields] fields, expected $width"
-        }
-        # Convert with scan, because expr reads a leading zero as octal
-        set numbers {}
-        foreach field $fields {
-            if {![regexp $number_pattern $field] || [scan $field %g number] != 1 || abs($number) > 1e300} {
-                error "$path: line $line_number: \"$field\" is not a finite number"
-            }
-            lappend numbers $number
-        }
+        set numbers [row $path $line_number $line $width]
         lappend times [lindex $numbers 0]
         set column 0
         foreach number [lrange $numbers 1 end] {
