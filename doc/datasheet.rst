@@ -207,7 +207,9 @@ model/molrodamp.va describes the loop with the input stage's transconductance an
 Plots
 -----
 
-``make plots`` draws these from runs of the extracted core (scripts/plots.tcl, which needs gnuplot). Each title names its bench and corner.
+``make plots`` draws these from runs of the extracted core (scripts/plots.tcl, which needs gnuplot). Each title names its bench, its corner and the commit it was drawn from. The gain curves come from the ac bench at every corner, the noise density from the noise bench at slow over the band it sweeps, the spectrum from the im3 bench's waveform at slow and the loop gain from the stab bench at tt in both modes.
+
+In the two-tone spectrum the 10 MHz difference tone and the second-order products at 400 to 420 MHz stand well above the third-order products at 190 and 220 MHz. The bins between them fall from about -53 dBc at 20 MHz roughly as 1/f. The tones start at the operating point, as the specification's test asks, so this is most likely the DC loop's own settling inside the window. A longer run that would show it was not made.
 
 .. image:: gain_corners.png
 
