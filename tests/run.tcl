@@ -61,14 +61,17 @@ proc expect_value {title measured expected tolerance} {
     report [expr {abs($measured - $expected) <= $tolerance}] $title $detail
 }
 
-# Run a script in a child tclsh
+# Run a script in a child tclsh, or in the interpreter given
 #
 # Returns a dict of status, output and errors. Status is the exit code.
-proc run_script {script arguments} {
+proc run_script {script arguments {interpreter {}}} {
     global root scratch
+    if {$interpreter eq ""} {
+        set interpreter [info nameofexecutable]
+    }
     set output_file [file join $scratch stdout.txt]
     set error_file [file join $scratch stderr.txt]
-    set command [list [info nameofexecutable] [file join $root scripts $script] {*}$arguments]
+    set command [list $interpreter [file join $root scripts $script] {*}$arguments]
     set status 0
     if {[catch {exec {*}$command > $output_file 2> $error_file} message options]} {
         set code [dict get $options -errorcode]

@@ -11,27 +11,15 @@ if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} {
 #
 # Returns a dict of status, output, errors and the limits file's text (empty when not written).
 proc limits_run {values} {
-    global root scratch limits_python
-    set output_file [file join $scratch limits_stdout.txt]
-    set error_file [file join $scratch limits_stderr.txt]
+    global scratch limits_python
     set limits_file [file join $scratch tester_limits.csv]
     file delete -force $limits_file
-    set command [list $limits_python [file join $root scripts tester_limits.py] $values $limits_file]
-    set status 0
-    if {[catch {exec {*}$command > $output_file 2> $error_file} message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            error "cannot run tester_limits.py with $limits_python: $message"
-        }
-        set status [lindex $code 2]
-    }
-    set result [dict create status $status limits {}]
-    foreach {key path} [list output $output_file errors $error_file limits $limits_file] {
-        if {[file exists $path]} {
-            set channel [open $path r]
-            dict set result $key [string trim [read $channel]]
-            close $channel
-        }
+    set result [run_script tester_limits.py [list $values $limits_file] $limits_python]
+    dict set result limits {}
+    if {[file exists $limits_file]} {
+        set channel [open $limits_file r]
+        dict set result limits [string trim [read $channel]]
+        close $channel
     }
     return $result
 }
