@@ -19,11 +19,25 @@ set span 100e-9
 proc main {arguments} {
     global env tones start span
 
+    # Read the options
+    while {[string match -* [lindex $arguments 0]]} {
+        set arguments [lassign $arguments option value]
+        switch -- $option {
+            -start {
+                if {![string is double -strict $value] || !($value >= 0.0)} {
+                    error "-start needs a time in seconds, not \"$value\""
+                }
+                set start $value
+            }
+            default {error "unknown option $option"}
+        }
+    }
+
     # Find the waveform
     if {[llength $arguments] == 1} {
         set path [lindex $arguments 0]
     } elseif {[llength $arguments] > 1} {
-        error "usage: im3.tcl ?im3.txt?"
+        error "usage: im3.tcl ?-start seconds? ?im3.txt?"
     } elseif {[info exists env(SIGNOFF_DIR)]} {
         set path [file join $env(SIGNOFF_DIR) im3.txt]
     } else {

@@ -44,6 +44,16 @@ proc disturbed {offset components time} {
     return $value
 }
 
+# Add a step and a 190 MHz burst inside the default window
+proc late_disturbed {offset components time} {
+    global pi
+    set value [tones $offset $components $time]
+    if {$time >= 60e-9 && $time < 190e-9} {
+        set value [expr {$value + 0.3 + 5e-3 * sin(2.0 * $pi * 190e6 * $time)}]
+    }
+    return $value
+}
+
 # Write an IM3 waveform
 proc write_two_tone {path components {offset 0.0} {shape tones} {stop 150e-9} {step 10e-12}} {
     write_wave $path {v(out)} $stop $step [list $shape $offset $components]
@@ -157,6 +167,24 @@ write_two_tone $path [concat $fundamentals {190e6 1e-4 10.0 220e6 1e-4 -70.0}] 0
 expect_figures "im3 data ending at 149.99 ns" im3.tcl [list $path] {
     im3_dbc -60.0 0.05
 }
+
+# Measure a later window
+# Products of -54 and -66 dBc follow a burst that only the default window sees.
+set path [file join $scratch late.txt]
+write_two_tone $path [concat $fundamentals {190e6 2e-4 10.0 220e6 5e-5 -70.0}] 0.2 late_disturbed 300e-9
+expect_figures "im3 window from 200 ns" im3.tcl [list -start 200e-9 $path] {
+    im3_dbc -53.98 0.05
+    im3_low_dbc -53.98 0.05
+    im3_high_dbc -66.02 0.05
+    fund_mv 100.0 0.05
+}
+set result [run_script im3.tcl [list $path]]
+report [expr {[dict get $result status] == 0 && [regexp {im3_low_dbc = (\S+)} [dict get $result output] -> low] && $low > -50.0}] \
+    "im3 default window sees the burst" [dict get $result output]
+expect_failure "im3 window past the data" im3.tcl [list -start 250e-9 $path] {does not cover the window}
+expect_failure "im3 garbled start" im3.tcl [list -start 2O0e-9 $path] {-start needs a time}
+expect_failure "im3 negative start" im3.tcl [list -start -1e-9 $path] {-start needs a time}
+expect_failure "im3 unknown option" im3.tcl [list -stop 1e-9 $path] {unknown option}
 
 # Reject bad input
 expect_failure "im3 missing file" im3.tcl [list [file join $scratch absent.txt]] {file not found}
