@@ -17,6 +17,8 @@ module molrodamp_model(IN, OUT, AOUT, FB, VSS);
     // node x
     parameter real a1 = 4.2 from (0:inf);
     parameter real fx = 1.2e9 from (0:inf);
+    parameter real gx_2 = 0.0;
+    parameter real gx_3 = 0.0;
 
     // excess phase
     parameter real kex = 1.0 from (0:inf);
@@ -25,6 +27,8 @@ module molrodamp_model(IN, OUT, AOUT, FB, VSS);
 
     // second stage
     parameter real gm2 = 12e-3 from (0:inf);
+    parameter real gm2_2 = 0.0;
+    parameter real gm2_3 = 0.0;
     parameter real rout = 10e3 from (0:inf);
     parameter real cout = 0.5e-12 from [0:inf);
 
@@ -34,10 +38,11 @@ module molrodamp_model(IN, OUT, AOUT, FB, VSS);
     parameter real rz = 200.0 from (0:inf);
     parameter real cwire = 0.0 from [0:inf);
 
-    real vin, gx, cx;
+    real vin, vx, gx, cx;
 
     analog begin
         vin = V(IN, VSS);
+        vx = V(x, VSS);
         gx = gm1 / a1;
         cx = gx / (2.0 * `M_PI * fx);
 
@@ -47,12 +52,15 @@ module molrodamp_model(IN, OUT, AOUT, FB, VSS);
         // input stage current into x, with its second- and third-order terms
         I(x, VSS) <+ gm1 * vin + gm1_2 * vin * vin + gm1_3 * vin * vin * vin;
 
-        // load at x, gain a1 and pole fx
-        I(x, VSS) <+ gx * V(x, VSS) + cx * ddt(V(x, VSS));
+        // load at x, gain a1 and pole fx, with the load's second- and third-order terms
+        I(x, VSS) <+ gx * vx + gx_2 * vx * vx + gx_3 * vx * vx * vx + cx * ddt(V(x, VSS));
 
         // excess phase as a pole and a zero on unit-conductance nodes
         // A positive tzero is a right-half-plane zero, which adds lag without loss.
-        I(lag, VSS) <+ V(lag, VSS) - kex * V(x, VSS) + tpole * ddt(V(lag, VSS));
+        // Drive it with the second stage's second- and third-order terms over gm2, so that
+        // AOUT gets gm2 kex vx + gm2_2 vx^2 + gm2_3 vx^3 at low frequency.
+        I(lag, VSS) <+ V(lag, VSS) - kex * vx - (gm2_2 * vx * vx + gm2_3 * vx * vx * vx) / gm2
+            + tpole * ddt(V(lag, VSS));
         I(y, VSS) <+ V(y, VSS) - V(lag, VSS) + tzero * ddt(V(lag, VSS));
 
         // second stage into AOUT

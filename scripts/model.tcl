@@ -106,8 +106,17 @@ alter rholdx = 1e-3
 alter rholdaout = 1e-3
 let low = vin0 - 0.02
 let high = vin0 + 0.02
+let lowx = vx0 - 0.1
+let highx = vx0 + 0.1
+set lowx = "$&lowx"
+set highx = "$&highx"
 dc vholdin $&low $&high 0.005
 wrdata sweep.txt i(vholdx)
+
+* sweep x with IN and AOUT held, for the x load's and the second stage's currents
+dc vholdx $lowx $highx 0.01
+wrdata sweep_x.txt i(vholdx) i(vholdaout)
+
 alter rholdin = 1e15
 alter rholdx = 1e15
 alter rholdaout = 1e15
@@ -215,6 +224,101 @@ wrdata model_probe_current.txt i(vprobe)
 }]
 }
 
+# Write the transistors' two-tone deck
+#
+# It is the im3 bench's deck: two 10 mV tones at 200 and 210 MHz from the
+# antenna EMF, 150 ns from the operating point at the im3 bench's step and
+# tolerances.
+proc transistor_two_tone_deck {header netlist} {
+    global root
+    set fixture [file join $root benches fixture.sp]
+    return [string map [list @HEADER@ $header @NETLIST@ $netlist @FIXTURE@ $fixture] {molrodamp model bench, transistors' two tones
+
+.include @HEADER@
+.include @NETLIST@
+.include @FIXTURE@
+
+* wire the blocks as the top level does
+xbias vdd 0 iref vbp vbpc vbt vbnc molrodamp_bias
+xcore vdd 0 rfin out aout aout vbp vbpc vbt vbnc molrodamp_core
+xtpath vdd 0 rfin test dum inj molrodamp_tpath
+
+.control
+* drive 10 mV peak at 200 and 210 MHz
+alterparam tone1=10m
+alterparam freq1=200meg
+alterparam tone2=10m
+alterparam freq2=210meg
+reset
+
+* run from the operating point
+tran 10p 150n
+linearize v(out)
+set wr_singlescale
+set wr_vecnames
+wrdata two_tone.txt v(out)
+.endc
+
+.end
+}]
+}
+
+# Write the model's two-tone deck
+#
+# Tighten the tolerances, because the model is small and its products are
+# far below the tones.
+proc model_two_tone_deck {parameters} {
+    global root
+    set fixture [file join $root benches fixture.sp]
+    set card ""
+    foreach name $modelfit::parameter_names {
+        append card [format "+ %s=%.10g\n" $name [dict get $parameters $name]]
+    }
+    return [string map [list @FIXTURE@ $fixture @CARD@ $card] {molrodamp model bench, model's two tones
+
+.include @FIXTURE@
+.param vdd=1.8
+.options reltol=1e-6 abstol=1e-15 vntol=1e-9
+
+* the model in place of the core, FB on AOUT
+nloop rfin out aout aout 0 molrodamp_loop
+.model molrodamp_loop molrodamp_model
+@CARD@
+.control
+* drive 10 mV peak at 200 and 210 MHz
+alterparam tone1=10m
+alterparam freq1=200meg
+alterparam tone2=10m
+alterparam freq2=210meg
+reset
+
+* run from the operating point
+tran 10p 150n
+linearize v(out)
+set wr_singlescale
+set wr_vecnames
+wrdata model_two_tone.txt v(out)
+.endc
+
+.end
+}]
+}
+
+# Measure a two-tone waveform with the im3 bench's script
+#
+# Returns the IM3 and the difference tone, both in dBc.
+proc measure_two_tone {path} {
+    global root
+    progress "measuring $path"
+    if {[catch {exec [info nameofexecutable] [file join $root scripts im3.tcl] $path 2>@1} result]} {
+        error "im3.tcl failed on $path: $result"
+    }
+    if {![regexp -line {^im3_dbc = (\S+)$} $result -> im3] || ![regexp -line {^im2_dbc = (\S+)$} $result -> im2]} {
+        error "im3.tcl printed \"$result\" for $path"
+    }
+    list $im3 $im2
+}
+
 # Write the run folder's ngspice settings
 #
 # ngspice reads .spiceinit from the folder it starts in. Bin each MOS by
@@ -228,7 +332,7 @@ proc write_settings {folder osdi} {
 }
 
 # Print the figures of one corner
-proc report {fit model_gain transistor_loop model_loop} {
+proc report {fit model_gain transistor_loop model_loop transistor_tones model_tones} {
     set centre_index 1
     set transistor_gain [modelfit::magnitude [lindex [dict get $fit gains] $centre_index]]
     set error_db [expr {20.0 * log10($model_gain / $transistor_gain)}]
@@ -239,7 +343,8 @@ proc report {fit model_gain transistor_loop model_loop} {
     # Scale each parameter to a unit of the field
     set units {
         cin cin_ff 1e15 gm1 gm1_ms 1e3 gm1_2 gm1_2_ma_per_v2 1e3 gm1_3 gm1_3_ma_per_v3 1e3
-        a1 a1 1 fx fx_mhz 1e-6 gm2 gm2_ms 1e3 rout rout_ohm 1 cout cout_ff 1e15
+        a1 a1 1 fx fx_mhz 1e-6 gx_2 gx_2_ma_per_v2 1e3 gx_3 gx_3_ma_per_v3 1e3
+        gm2 gm2_ms 1e3 gm2_2 gm2_2_ma_per_v2 1e3 gm2_3 gm2_3_ma_per_v3 1e3 rout rout_ohm 1 cout cout_ff 1e15
         cf cf_ff 1e15 rf rf_kohm 1e-3 rz rz_ohm 1 cwire cwire_ff 1e15
         kex kex 1 tpole tpole_ps 1e12 tzero tzero_ps 1e12
     }
@@ -252,11 +357,21 @@ proc report {fit model_gain transistor_loop model_loop} {
     lappend lines [format "loop_mag_model = %.4f" $model_magnitude]
     lappend lines [format "loop_phase_transistor_deg = %.3f" $transistor_phase]
     lappend lines [format "loop_phase_model_deg = %.3f" $model_phase]
+    lassign $transistor_tones transistor_im3 transistor_im2
+    lassign $model_tones model_im3 model_im2
+    lappend lines [format "im3_model_dbc = %.2f" $model_im3]
+    lappend lines [format "im3_transistor_dbc = %.2f" $transistor_im3]
+    lappend lines [format "im3_err_db = %.2f" [expr {$model_im3 - $transistor_im3}]]
+    lappend lines [format "im2_model_dbc = %.2f" $model_im2]
+    lappend lines [format "im2_transistor_dbc = %.2f" $transistor_im2]
+    lappend lines [format "im2_err_db = %.2f" [expr {$model_im2 - $transistor_im2}]]
     lappend lines [format "fit_residual_db = %.4f" [dict get $fit residual_db]]
     lappend lines [format "fit_residual_deg = %.4f" [dict get $fit residual_deg]]
     foreach {name printed factor} $units {
         lappend lines [format "%s = %.6f" $printed [expr {[dict get $parameters $name] * $factor}]]
     }
+    lappend lines [format "gx_dc_ms = %.6f" [expr {[dict get $fit gx_dc] * 1e3}]]
+    lappend lines [format "gm2_dc_ms = %.6f" [expr {[dict get $fit gm2_dc] * 1e3}]]
     puts [join $lines "\n"]
 }
 
@@ -298,7 +413,7 @@ proc main {arguments} {
 
     # Measure the transistors
     write_file transistors.sp [transistor_deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
-    run_deck $folder transistors.sp {sweep.txt closed.txt probe_voltage.txt probe_current.txt
+    run_deck $folder transistors.sp {sweep.txt sweep_x.txt closed.txt probe_voltage.txt probe_current.txt
         input.txt input_low.txt first.txt first_low.txt second_low.txt output.txt}
     progress "fitting the model"
     set fit [modelfit::derive $folder]
@@ -327,8 +442,16 @@ proc main {arguments} {
     set current [modelfit::load model_probe_current.txt frequency {i(vprobe)} 2]
     set model_loop [modelfit::loop_at_centre $voltage $current]
 
+    # Run two tones on the transistors and on the model
+    write_file two_tone.sp [transistor_two_tone_deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
+    run_deck $folder two_tone.sp {two_tone.txt}
+    set transistor_tones [measure_two_tone two_tone.txt]
+    write_file model_two_tone.sp [model_two_tone_deck $parameters]
+    run_deck $folder model_two_tone.sp {model_two_tone.txt}
+    set model_tones [measure_two_tone model_two_tone.txt]
+
     # Print only once every figure exists
-    report $fit $model_gain $transistor_loop $model_loop
+    report $fit $model_gain $transistor_loop $model_loop $transistor_tones $model_tones
     progress "done"
 }
 

@@ -24,7 +24,7 @@ namespace eval modelfit {
 
     # model parameters in the order they are printed
     variable parameter_names {
-        cin gm1 gm1_2 gm1_3 a1 fx gm2 rout cout cf rf rz cwire kex tpole tzero
+        cin gm1 gm1_2 gm1_3 a1 fx gx_2 gx_3 gm2 gm2_2 gm2_3 rout cout cf rf rz cwire kex tpole tzero
     }
 }
 
@@ -578,6 +578,14 @@ proc modelfit::derive {folder} {
             [dict get $sweep path] [expr {-$constant}]]
     }
 
+    # Fit x's current and the second stage's current into AOUT to cubics about the operating point
+    # Keep only their curvature, because the linear terms come from the small-signal runs.
+    lassign [sweep_cubics [file join $folder sweep_x.txt]] load second
+    lassign $load gx_dc gx_2 gx_3
+    lassign $second gm2_dc gm2_2 gm2_3
+    positive "x's conductance" $gx_dc "the DC sweep of x"
+    positive "the second stage's DC transconductance" $gm2_dc "the DC sweep of x"
+
     # Measure the first stage's gain and the capacitance at x
     set first_low [load [file join $folder first_low.txt] frequency {v(rfin) v(xcore.x)} 2]
     set a1 [magnitude [divide [at $first_low v(xcore.x) $low_frequency] [at $first_low v(rfin) $low_frequency]]]
@@ -599,6 +607,15 @@ proc modelfit::derive {folder} {
     set second_low [load [file join $folder second_low.txt] frequency {v(xcore.x) i(vshortaout)} 2]
     set gm2 [positive gm2 [lindex [divide [at $second_low i(vshortaout) $low_frequency] \
         [at $second_low v(xcore.x) $low_frequency]] 0] "the second stage's transconductance"]
+
+    # Refer the second stage's curvature to x above VREF's filter corner
+    # Scale the DC sweep's terms by powers of gm2 over its DC slope, because at 10 MHz and above the
+    # pair's gate capacitance drags VREF after the tail, so the pair's differential input is that
+    # fraction of v(x). A direct two-tone drive of x at 200 MHz gave the stage's own IM3 within 0.3 dB
+    # of the scaled cubic at slow, and 2.7 dB below the unscaled one.
+    set ratio [expr {$gm2 / $gm2_dc}]
+    set gm2_2 [expr {$gm2_2 * $ratio * $ratio}]
+    set gm2_3 [expr {$gm2_3 * $ratio * $ratio * $ratio}]
 
     # Split AOUT's admittance into Cf, Rz and its own
     set output [load [file join $folder output.txt] frequency {v(aout) i(vshortin) i(vshortout)} 2]
@@ -634,7 +651,7 @@ proc modelfit::derive {folder} {
 
     # Fit the excess factor to the forward gain
     set parameters [dict create cin $cin gm1 $gm1 gm1_2 $gm1_2 gm1_3 $gm1_3 a1 $a1 fx $fx \
-        gm2 $gm2 rout $rout cout $cout cf $cf rf $rf rz $rz cwire $cwire kex 1.0 tpole 0.0 tzero 0.0]
+        gx_2 $gx_2 gx_3 $gx_3 gm2 $gm2 gm2_2 $gm2_2 gm2_3 $gm2_3 rout $rout cout $cout cf $cf rf $rf rz $rz cwire $cwire kex 1.0 tpole 0.0 tzero 0.0]
     set gains {}
     set forwards {}
     set targets {}
@@ -649,5 +666,42 @@ proc modelfit::derive {folder} {
         dict set parameters $name [dict get $fit $name]
     }
     dict create parameters $parameters gains $gains forward $forwards \
-        residual_db [dict get $fit residual_db] residual_deg [dict get $fit residual_deg]
+        residual_db [dict get $fit residual_db] residual_deg [dict get $fit residual_deg] \
+        gx_dc $gx_dc gm2_dc $gm2_dc
+}
+
+# Fit the DC sweep of x to two cubics
+#
+# Path holds V(x) and the holds' currents i(vholdx) and i(vholdaout) with IN
+# and AOUT held at the operating point. Returns the coefficients of the
+# current that x sinks and of the current that the second stage drives into
+# AOUT, each from the first order to the third, in the offset from the
+# sweep's middle. Fails unless both holds carry no current there.
+proc modelfit::sweep_cubics {path} {
+    set sweep [load $path v-sweep {i(vholdx) i(vholdaout)} 1]
+    set voltages [dict get $sweep scale]
+    if {[llength $voltages] < 7} {
+        error "$path: [llength $voltages] sweep points, expected at least 7"
+    }
+    set middle [expr {([lindex $voltages 0] + [lindex $voltages end]) / 2.0}]
+    set span [expr {[lindex $voltages end] - $middle}]
+    if {!($span > 0.0)} {
+        error "$path: the sweep does not rise"
+    }
+    set offsets [lmap voltage $voltages {expr {$voltage - $middle}}]
+
+    # Turn the holds' currents into the circuit's
+    # The hold on x supplies what x sinks, and the hold on AOUT sinks what the stage drives.
+    set sunk [lmap current [dict get $sweep columns i(vholdx)] {expr {-$current}}]
+    set driven [dict get $sweep columns i(vholdaout)]
+    set result {}
+    foreach currents [list $sunk $driven] name {x AOUT} {
+        lassign [polyfit $offsets $currents 3] constant linear square cube
+        if {abs($constant) > 0.01 * abs($linear) * $span} {
+            error [format "%s: the hold on %s carries %g A at the sweep's middle, expected none at the operating point" \
+                $path $name $constant]
+        }
+        lappend result [list $linear $square $cube]
+    }
+    return $result
 }

@@ -5,7 +5,7 @@ set model_cases [file join $root tests cases]
 
 # Set a parameter set near the tt corner's
 set model_known [dict create cin 1.45e-12 gm1 52e-3 gm1_2 0.25 gm1_3 0.044 a1 4.2 fx 930e6 \
-    gm2 11.5e-3 rout 1180.0 cout 0.58e-12 cf 0.212e-12 rf 320e3 rz 200.0 cwire 7e-15 \
+    gx_2 0.022 gx_3 -0.039 gm2 11.5e-3 gm2_2 0.0006 gm2_3 -0.058 rout 1180.0 cout 0.58e-12 cf 0.212e-12 rf 320e3 rz 200.0 cwire 7e-15 \
     kex 1.03 tpole 0.0 tzero 107e-12]
 
 # Write a complex wrdata file as ngspice does
@@ -31,7 +31,8 @@ proc model_write {path names rows} {
 # Each file holds what the deck's run would give if the core were the
 # model's equations, so derive must return the parameters it was given.
 # Offset is the hold's current at the sweep's middle, none at the operating point.
-proc model_write_case {folder parameters {offset_current 0.0}} {
+# Ratio is the second stage's 10 MHz transconductance over its DC slope.
+proc model_write_case {folder parameters {offset_current 0.0} {ratio 1.0}} {
     file mkdir $folder
     set feedback_of [list apply {{parameters frequency} {
         modelfit::add [list [expr {1.0 / [dict get $parameters rf]}] 0.0] \
@@ -45,6 +46,21 @@ proc model_write_case {folder parameters {offset_current 0.0}} {
         set current [expr {$offset_current + [dict get $parameters gm1] * $offset + [dict get $parameters gm1_2] * $offset ** 2 \
             + [dict get $parameters gm1_3] * $offset ** 3}]
         puts $channel [format "% .10e % .10e " [expr {0.77 + $offset}] [expr {-$current}]]
+    }
+    close $channel
+
+    # Sweep x about 0.83 V
+    # x sinks gm1/a1 v + gx_2 v^2 + gx_3 v^3, and the second stage drives its DC terms into AOUT.
+    set gx [expr {[dict get $parameters gm1] / [dict get $parameters a1]}]
+    set slope [expr {[dict get $parameters gm2] * [dict get $parameters kex] / $ratio}]
+    set channel [open [file join $folder sweep_x.txt] w]
+    puts $channel " v-sweep           i(vholdx)         i(vholdaout)     "
+    for {set k -10} {$k <= 10} {incr k} {
+        set offset [expr {0.01 * $k}]
+        set sunk [expr {$gx * $offset + [dict get $parameters gx_2] * $offset ** 2 + [dict get $parameters gx_3] * $offset ** 3}]
+        set driven [expr {$slope * $offset + [dict get $parameters gm2_2] / $ratio ** 2 * $offset ** 2 \
+            + [dict get $parameters gm2_3] / $ratio ** 3 * $offset ** 3}]
+        puts $channel [format "% .10e % .10e % .10e " [expr {0.83 + $offset}] [expr {-$sunk}] $driven]
     }
     close $channel
 
@@ -169,7 +185,7 @@ set folder [file join $scratch model_known]
 model_write_case $folder $model_known
 set result [modelfit::derive $folder]
 set recovered [dict get $result parameters]
-foreach {name tolerance} {cin 0.002 gm1 1e-6 gm1_2 1e-4 gm1_3 0.01 a1 0.001 fx 0.002 rout 0.001
+foreach {name tolerance} {cin 0.002 gm1 1e-6 gm1_2 1e-4 gm1_3 0.01 a1 0.001 fx 0.002 gx_2 1e-6 gx_3 1e-6 gm2_2 0.01 gm2_3 0.01 rout 0.001
     cout 0.001 cf 0.001 rf 0.001 rz 0.001 cwire 0.01} {
     set expected [dict get $model_known $name]
     expect_value "known model, $name (relative)" [expr {[dict get $recovered $name] / $expected}] 1.0 $tolerance
@@ -185,6 +201,56 @@ foreach name {tpole tzero} {
 set known_gain [modelfit::magnitude [modelfit::closed $model_known 207e6]]
 set fitted_gain [modelfit::magnitude [modelfit::closed $recovered 207e6]]
 expect_value "known model, gain at 207 MHz (dB)" [expr {20.0 * log10($fitted_gain / $known_gain)}] 0.0 0.005
+
+# Scale the second stage's curvature when its DC slope is 10 % above its 10 MHz transconductance
+set folder [file join $scratch model_dragged]
+model_write_case $folder $model_known 0.0 [expr {1.0 / 1.1}]
+set recovered [dict get [modelfit::derive $folder] parameters]
+expect_value "dragged VREF, gm2_2 (relative)" [expr {[dict get $recovered gm2_2] / [dict get $model_known gm2_2]}] 1.0 0.01
+expect_value "dragged VREF, gm2_3 (relative)" [expr {[dict get $recovered gm2_3] / [dict get $model_known gm2_3]}] 1.0 0.01
+
+# Fit two known cubics from a sweep of x
+# x sinks 11 mS, +20 mA/V^2 and -30 mA/V^3, and the stage drives 12 mS, -2 mA/V^2 and -50 mA/V^3.
+set path [file join $scratch sweep_known.txt]
+set channel [open $path w]
+puts $channel " v-sweep           i(vholdx)         i(vholdaout)     "
+for {set k -10} {$k <= 10} {incr k} {
+    set v [expr {0.01 * $k}]
+    puts $channel [format "% .10e % .10e % .10e " [expr {0.8 + $v}] \
+        [expr {-(0.011 * $v + 0.020 * $v ** 2 - 0.030 * $v ** 3)}] [expr {0.012 * $v - 0.002 * $v ** 2 - 0.050 * $v ** 3}]]
+}
+close $channel
+lassign [modelfit::sweep_cubics $path] load second
+foreach title {"x's conductance" "x's square term" "x's cubic term with its sign"} value $load expected {0.011 0.020 -0.030} {
+    expect_value "sweep of x, $title" $value $expected 1e-7
+}
+foreach title {"stage's slope" "stage's square term with its sign" "stage's cubic term"} value $second expected {0.012 -0.002 -0.050} {
+    expect_value "sweep of x, $title" $value $expected 1e-7
+}
+
+# Fail on a sweep of x with a column missing, and on one off the operating point
+set channel [open $path r]
+set lines [split [string trimright [read $channel] "\n"] "\n"]
+close $channel
+set garbled [file join $scratch sweep_garbled.txt]
+set channel [open $garbled w]
+puts $channel [lindex $lines 0]
+foreach line [lrange $lines 1 end] {
+    puts $channel [join [lrange [regexp -all -inline {\S+} $line] 0 1] " "]
+}
+close $channel
+report [expr {[catch {modelfit::sweep_cubics $garbled} message] && [string match "*2 fields, expected 3*" $message]}] \
+    "sweep of x without the AOUT column" $message
+set shifted [file join $scratch sweep_shifted.txt]
+set channel [open $shifted w]
+puts $channel [lindex $lines 0]
+foreach line [lrange $lines 1 end] {
+    lassign [regexp -all -inline {\S+} $line] v ix ia
+    puts $channel [format "% .10e % .10e % .10e " $v $ix [expr {$ia + 1e-4}]]
+}
+close $channel
+report [expr {[catch {modelfit::sweep_cubics $shifted} message] && [string match "*hold on AOUT*expected none*" $message]}] \
+    "sweep of x off the operating point" $message
 
 # Recover a pole in place of the zero
 set with_pole [dict merge $model_known {kex 1.0 tpole 120e-12 tzero 0.0}]
