@@ -86,7 +86,7 @@ Model
 
 model/molrodamp.va is the loop as a Verilog-A module, ``molrodamp_model`` with terminals IN, OUT, AOUT, FB and VSS, so that it stands in for the core in the benches' fixture. It is incremental about the operating point, so every node sits at 0 V at DC. OpenVAF compiles it (``make model``), and signoff loads it for every run. Only ``ddt`` is used, because OpenVAF's event and delay functions compile but give wrong results.
 
-The input stage sinks gm1 v + gm1_2 v^2 + gm1_3 v^3 from node x, where v is the voltage at IN. Node x has a conductance gm1/a1 and the capacitance that puts its pole at fx. Two unit-conductance nodes then give the excess factor kex (1 - s tzero)/(1 + s tpole), and the second stage drives gm2 times its output into AOUT, which has rout and cout to ground. Cf and Rf join FB to IN, Rz joins AOUT to OUT, and cwire is the core's wiring on OUT beside the bench's 1 pF. The forward gain from IN to AOUT in the loop is then
+The input stage sinks gm1 v + gm1_2 v^2 + gm1_3 v^3 from node x, where v is the voltage at IN. Node x sinks gm1/a1 vx + gx_2 vx^2 + gx_3 vx^3, the x load's current with the input's and the source's output conductance, and has the capacitance that puts its pole at fx. Two unit-conductance nodes then give the excess factor kex (1 - s tzero)/(1 + s tpole), driven by vx plus the second stage's curvature over gm2, and the second stage drives gm2 times their output into AOUT, which has rout and cout to ground. At low frequency the second stage's current is then gm2 kex vx + gm2_2 vx^2 + gm2_3 vx^3. The equations below are the small-signal part, which the curvature leaves unchanged about the operating point. Cf and Rf join FB to IN, Rz joins AOUT to OUT, and cwire is the core's wiring on OUT beside the bench's 1 pF. The forward gain from IN to AOUT in the loop is then
 
 .. code-block:: text
 
@@ -102,6 +102,10 @@ parameter   measured as
 gm1         linear term of a quartic fitted to x's current while IN is swept by +/- 20 mV with
             IN, x and AOUT held at their operating point
 gm1_2/_3    second- and third-order terms of the same fit
+gx_2/_3     second- and third-order terms of a cubic fitted to x's current while x is swept by
+            +/- 100 mV with IN and AOUT held at their operating point
+gm2_2/_3    second- and third-order terms of a cubic fitted to the current into AOUT in the same
+            sweep, times (gm2/g)^2 and (gm2/g)^3, with g the fit's linear term
 a1          \|v(x)/v(IN)\| at 10 MHz with AOUT and OUT shorted
 fx          from x's capacitance at 207 MHz, the short-circuit current into x over v(x)
 cin         input admittance at 207 MHz in the closed loop, less the antenna's and Cf's currents
@@ -116,6 +120,27 @@ tzero       174, 207 and 240 MHz in log magnitude and phase
 cin is taken in the closed loop, not with x and AOUT shorted, because IN couples to x and to the cascode node s1, and in the loop that Miller part adds about 107 fF (8 %) at tt. The excess factor collects what the listed parts leave out, the phase of the input stage through its cascode, the mirror's pole and x's departure from one pole. On the extracted core it comes out as a right-half-plane zero of 97 to 125 ps and a kex of 1.02 to 1.03 over the nine corners, 7 to 9 degrees at 207 MHz. Only the product of gm2 and kex is fixed by the measurements.
 
 The bench then runs the model in the ac bench's fixture, and Tian's probe between AOUT and FB on both the model and the transistors. It prints err_db (the model's gain at 207 MHz over the transistors', in dB), phase_err_deg (the model's loop phase at 207 MHz less the transistors'), both gains and loop gains, and every parameter, and it fails if the compiled model and the fit's own equations differ by more than 0.01 dB.
+
+The bench's last step runs the im3 bench's two tones (10 mV at 200 and 210 MHz from the antenna EMF, 150 ns from the operating point) on the transistors and on the model, and measures both with scripts/im3.tcl over its window from 50 to 150 ns. It prints im3_model_dbc, im3_transistor_dbc and im3_err_db (the model's IM3 less the transistors'), and the same three for im2, the 10 MHz difference tone. These figures gate nothing. A corner's whole run takes about 13 s on one thread.
+
+The second stage's curvature is scaled by the ratio of gm2 to the sweep's slope g (0.92 at slow), because above VREF's filter corner the pair's gate capacitance drags VREF after the tail node, so the pair's differential input is that fraction of vx. A two-tone drive of x alone at 200 and 210 MHz, with IN and AOUT shorted, gave the stage's own IM3 at -45.0 dBc of its current at slow, where the scaled cubic gives -44.7 dBc and the unscaled one -42.3 dBc. That run was made once outside the bench.
+
+=====================  ===============  =================  ===========  ===============  ==================  ===========
+corner                 im3_model (dBc)  im3_transistor     im3_err      im2_model (dBc)  im2_transistor      im2_err
+                                        (dBc)              (dB)                          (dBc)               (dB)
+=====================  ===============  =================  ===========  ===============  ==================  ===========
+tt                     -62.84           -59.60             -3.24        -24.17           -24.35              +0.18
+slow                   -67.02           -60.91             -6.11        -25.09           -25.34              +0.25
+fast                   -58.31           -56.81             -1.50        -22.98           -23.00              +0.02
+slow_cold              -67.86           -62.65             -5.21        -26.15           -26.23              +0.08
+fast_hot               -56.13           -58.41             +2.28        -22.35           -21.97              -0.38
+ff_hot_high            -62.74           -57.99             -4.75        -25.04           -25.53              +0.49
+ss_cold_low            -62.53           -59.28             -3.25        -23.03           -22.87              -0.16
+ff_hot_reslow          -60.08           -60.86             +0.78        -24.02           -23.62              -0.40
+ss_cold_reshigh        -64.71           -60.02             -4.69        -24.01           -24.15              +0.14
+=====================  ===============  =================  ===========  ===============  ==================  ===========
+
+The table comes from ``signoff sim signoff/molrodamp.toml model --corner CORNER --samples 0`` on the extracted core with the bias block and the test path as schematics. The difference tone agrees within 0.5 dB at every corner. The model's IM3 lies within 3 dB of the transistors' at fast, fast_hot and ff_hot_reslow only, and from 3.2 to 6.1 dB below it at the other six, 3.2 dB at tt and 6.1 dB at slow, so it misses the aim of 3 dB. Its two products also differ, because the model's third-order parts nearly cancel at AOUT. At slow, runs made once outside the bench located the error. A copy of the two-tone deck that also saved x gave x's IM3 within 0.2 dB and 20 degrees of the model's (before the scaling above), so the error arises between x and AOUT. A two-tone drive of IN alone with AOUT shorted gave x's products within 0.6 dB and 6 degrees of the model's, so the first stage is well described. A two-tone drive of x alone showed that the second stage's even-order current at the 410 MHz sum tone is -31.4 dBc of its current, where the DC term gives about -53 dBc. A likely cause is the mirror's pole, which breaks the pair's even-order cancellation at RF, and the model leaves it out. A trial high-pass term of that kind, sized by hand to the 410 MHz figure, brought the model's second harmonics within 5 degrees of the transistors' phase but did not bring its IM3 closer, so it was not kept. The model also leaves out the cross terms between vx and V(AOUT). A DC sweep at slow gave 0.8 mA/V^2 for the change of the stage's slope with V(AOUT).
 
 Layout
 ------

@@ -174,4 +174,20 @@ The first fit started Gauss-Newton from no excess, where a pole and a zero move 
 Model's distortion below the transistors'
 -----------------------------------------
 
-The model's only nonlinearity is the input stage's current. With the slow corner's parameters it gives -69.0 dBc of IM3 for two 10 mV tones, where the im3 bench gives -60.9 dBc on the extracted core, and a 10 MHz difference tone of -32.8 dBc at OUT where the transistors' waveform shows about -26 dBc. The x load's square law and the second stage, which the design notes above found to set most of the IM3, are not in the model. This is not fixed, and doc/records/model_slow.rst says so.
+The model's only nonlinearity is the input stage's current. With the slow corner's parameters it gives -69.0 dBc of IM3 for two 10 mV tones, where the im3 bench gives -60.9 dBc on the extracted core, and a 10 MHz difference tone of -32.8 dBc at OUT where the transistors' waveform shows about -26 dBc. The x load's square law and the second stage, which the design notes above found to set most of the IM3, were not in the model.
+
+The model bench now sweeps x by +/- 100 mV with IN and AOUT held and fits cubics to x's current (gx_2, gx_3) and to the second stage's current into AOUT (gm2_2, gm2_3), and it runs the im3 bench's two tones on the model and on the transistors. The difference tone now agrees within 0.5 dB at every corner, -25.09 dBc against -25.34 dBc at slow. IM3 does not. It is 6.1 dB low at slow (-67.02 against -60.91 dBc) and 3.2 dB low at tt (-62.84 against -59.60 dBc), and over the nine corners it lies between 6.1 dB low and 2.3 dB high (``signoff sim signoff/molrodamp.toml model --corner CORNER --samples 0``). The x load's and the second stage's third-order currents nearly cancel at AOUT, so the figure at OUT is sensitive to what the model leaves out, the second stage's even-order current at RF and its cross terms with V(AOUT). The section Model of the architecture page gives the runs that located it. Three attempts at slow gave:
+
+===========================================================  ==============  =============
+model                                                        IM3 (dBc)       IM2 (dBc)
+===========================================================  ==============  =============
+input stage only (first cut)                                 -69.0           -32.8
+with the DC cubics of x and of the second stage              -65.1           -25.1
+the same, with the second stage's terms scaled (kept)        -67.0           -25.1
+the same, with a hand-sized high-pass even-order term        -65.9           -25.2
+transistors, im3 bench                                       -60.9           -25.3
+===========================================================  ==============  =============
+
+The scaled terms were kept because a two-tone drive of x alone gave the stage's own IM3 within 0.3 dB of them and 2.7 dB from the unscaled ones, even though the unscaled ones come closer at OUT. The IM3 error stays open.
+
+The records' IM3 at 1 and 2 mV a tone sat near -81 dBc and did not fall with the level. A copy of the record's deck with every nonlinear term at zero gave -79.6 dBc at both levels, and a step of 2 ps gave the same, so the floor was neither the model nor the time step. It was the loop's settling after the tones start from the operating point. Its tail decays by about 7.4 dB each 100 ns (a time constant near 120 ns) and leaks into every bin of a window from 50 to 150 ns. The records now run 1.1 us and measure from 1.0 us (scripts/im3.tcl -start), where the same linear deck gives -154 dBc. IM3 in dBc then falls by 2 dB for each dB of level (a third-order product rises by 3 dB), from -109.9 dBc at 1 mV to -68.7 dBc at 10 mV. The transistors' im3 bench keeps its window from 50 to 150 ns. In a 1.1 us copy of its deck at slow, its IM3 is -62.3 dBc from 300 ns on, against -60.9 dBc in the bench's window.

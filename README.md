@@ -78,7 +78,7 @@ The other crossings that the specification's ranges allow were run once with the
 
 ### The Verilog-A model
 
-model/molrodamp.va is the loop as equations (see doc/architecture.rst, section Model). The model bench measures every parameter from the transistors at the corner it is given, fits the excess phase to the forward gain at 174, 207 and 240 MHz, and runs the model in the ac bench's fixture. The table comes from `signoff sim signoff/molrodamp.toml model --corner CORNER --samples 0` at each corner, on the extracted core with the bias block and the test path as schematics. Each corner's run takes about 8 s on one thread.
+model/molrodamp.va is the loop as equations (see doc/architecture.rst, section Model). The model bench measures every parameter from the transistors at the corner it is given, fits the excess phase to the forward gain at 174, 207 and 240 MHz, and runs the model in the ac bench's fixture. The table comes from `signoff sim signoff/molrodamp.toml model --corner CORNER --samples 0` at each corner, on the extracted core with the bias block and the test path as schematics. Each corner's run takes 13 to 15 s on one thread.
 
 | corner | transistors (V/V) | model (V/V) | err_db (dB) | phase_err_deg (deg) |
 |---|---|---|---|---|
@@ -96,7 +96,9 @@ The specification's row model_gain holds err_db within 0.5 dB, and the project's
 
 The planted fault source_sink_half (tests/faults/source_sink_half.patch) draws the bias block's sink for the source units at half its width. On a patched copy, `signoff sim` gave a gm1 of 29.7 mS at tt where the clean bias gives 52.0 mS, and a gain_207 of 7.79 V/V at ff_hot_reslow, below the 8 V/V limit, so the fault's row is gain_207. The model still followed the transistors within 0.03 dB there at tt. `signoff run`'s own fault check was not run on it.
 
-`make records` runs the model bench at the slow corner and then the model's long runs, and writes doc/records/model_slow.rst. The model holds only the input stage's nonlinearity, so its distortion is lower than the transistors'. For two 10 mV tones at slow it gives -69.0 dBc of IM3, where the im3 bench gives -60.9 dBc on the extracted core, and its 10 MHz difference tone is -32.8 dBc where the transistors' waveform shows about -26 dBc. Use those records for the shape of the curves, not for the level. Below 5 mV a tone the IM3 column stops falling with the cube of the level, so those rows show the measurement's floor, whose cause was not analysed.
+The model's nonlinearities are the input stage's current, x's current and the second stage's current, each measured by a DC sweep at the corner. The bench also runs the im3 bench's two 10 mV tones on the model and on the transistors and prints both IM3 figures and both 10 MHz difference tones, which gate nothing. At slow the model gives -67.02 dBc of IM3 where the transistors give -60.91 dBc, and a difference tone of -25.09 dBc where they give -25.34 dBc. Over the nine corners the difference tone agrees within 0.5 dB, but the model's IM3 lies from 6.1 dB below to 2.3 dB above the transistors', within 3 dB at three corners only. The architecture page, section Model, gives the table and what the model leaves out.
+
+`make records` runs the model bench at the slow corner and then the model's long runs, and writes doc/records/model_slow.rst. Its IM3 sweep measures from 1 us after the tones start, because the loop's settling from the operating point put a floor near -80 dBc into a window from 50 to 150 ns. IM3 then falls by 2 dB for each dB of level, from -109.9 dBc at 1 mV a tone to -68.7 dBc at 10 mV. Use those records for the shape of the curves, not for the level of IM3.
 
 ### Layout
 
@@ -163,7 +165,7 @@ On a fresh machine, run the commands below from the project's root.
 | `make cosim` | compiles the sequencer for ngspice's d_cosim into build/cosim/molrodamp_ctrl_cosim.vvp |
 | `make test` | draws the core, compiles the model, runs the scripts' tests, compiles the sequencer for d_cosim, then `signoff run` on each configuration in signoff/, and prints signoff/pending (this is what CI runs) |
 
-`.ci/run` installs the packages it needs, checks the tools, runs `make test` and prints its own time. A whole run in a clean clone took 163 s on 8 cores, most of it in the whole amplifier's configuration. That was before the model bench and its fault were added. The model bench takes about 8 s a corner on one core, and the fault reruns gain_207 at every corner, but no whole run has been timed with them.
+`.ci/run` installs the packages it needs, checks the tools, runs `make test` and prints its own time. A whole run in a clean clone took 163 s on 8 cores, most of it in the whole amplifier's configuration. That was before the model bench and its fault were added. The model bench takes 13 to 15 s a corner on one core, and the fault reruns gain_207 at every corner, but no whole run has been timed with them.
 
 There are two configurations. signoff/molrodamp.toml holds every row of the specification on the whole amplifier, with the core extracted. signoff/molrodamp_core.toml checks the drawn core (DRC, LVS, extraction and the row core_gain_207).
 
@@ -209,6 +211,6 @@ The decks in benches/ share one fixture (benches/fixture.sp): the antenna as an 
 | core | gain at 207 MHz of the core alone (extracted), wired with the schematic bias block and test path (signoff/molrodamp_core.toml) |
 | logic | the sequencer's self-checking bench and reset test in Icarus (scripts/logic.tcl), failed checks and unknown outputs |
 | flow | the sequencer through the stock OpenROAD flow (flow/flow.tcl), slack at the slow and fast corners and violations after routing |
-| model | command bench (scripts/model.tcl): measures the model's parameters on the transistors, fits its excess phase, and compares the model's gain and loop phase at 207 MHz with the transistors' |
+| model | command bench (scripts/model.tcl): measures the model's parameters on the transistors, fits its excess phase, compares the model's gain and loop phase at 207 MHz with the transistors', and runs the im3 bench's two tones on both |
 
 Further notes are in doc/design-notes.rst, and the design review's findings with the run that covers each are in doc/design_review.rst.
