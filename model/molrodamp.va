@@ -17,8 +17,8 @@ module molrodamp_model(IN, OUT, AOUT, FB, VSS);
     // node x
     parameter real a1 = 4.2 from (0:inf);
     parameter real fx = 1.2e9 from (0:inf);
-    parameter real gx_2 = 0.0;
-    parameter real gx_3 = 0.0;
+    parameter real gx_2 = 0.0;      // x's current, square term (A/V^2)
+    parameter real gx_3 = 0.0;      // x's current, cubic term (A/V^3)
 
     // excess phase
     parameter real kex = 1.0 from (0:inf);
@@ -27,8 +27,8 @@ module molrodamp_model(IN, OUT, AOUT, FB, VSS);
 
     // second stage
     parameter real gm2 = 12e-3 from (0:inf);
-    parameter real gm2_2 = 0.0;
-    parameter real gm2_3 = 0.0;
+    parameter real gm2_2 = 0.0;     // current into AOUT, square term in v(x) (A/V^2)
+    parameter real gm2_3 = 0.0;     // current into AOUT, cubic term in v(x) (A/V^3)
     parameter real rout = 10e3 from (0:inf);
     parameter real cout = 0.5e-12 from [0:inf);
 
