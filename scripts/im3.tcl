@@ -19,8 +19,22 @@ set span 100e-9
 proc main {arguments} {
     global tones start span
 
+    # Read the options
+    while {[string match -* [lindex $arguments 0]]} {
+        set arguments [lassign $arguments option value]
+        switch -- $option {
+            -start {
+                if {![string is double -strict $value] || !($value >= 0.0)} {
+                    error "-start needs a time in seconds, not \"$value\""
+                }
+                set start $value
+            }
+            default {error "unknown option $option"}
+        }
+    }
+
     # Find the waveform
-    set path [tone::waveform_path $arguments im3.txt {im3.tcl ?im3.txt?}]
+    set path [tone::waveform_path $arguments im3.txt {im3.tcl ?-start seconds? ?im3.txt?}]
     set wave [tone::load $path {v(out)}]
 
     # Measure the tones and products

@@ -98,7 +98,7 @@ On a fresh machine, run the commands below from the project's root.
 | `make cosim` | compiles the sequencer for ngspice's d_cosim into build/cosim/molrodamp_ctrl_cosim.vvp |
 | `make test` | draws the core, compiles the model, runs the scripts' tests, compiles the sequencer for d_cosim, then `signoff run` on each configuration in signoff/, and prints signoff/pending (this is what CI runs) |
 
-`.ci/run` installs the packages it needs, checks the tools, runs `make test` and prints its own time. A whole run in a clean clone took 163 s on 8 cores, most of it in the whole amplifier's configuration. That was before the model bench and its fault were added. The model bench takes about 8 s a corner on one core, and the fault reruns gain_207 at every corner, but no whole run has been timed with them.
+`.ci/run` installs the packages it needs, checks the tools, runs `make test` and prints its own time. A whole run in a clean clone took 163 s on 8 cores, most of it in the whole amplifier's configuration. That was before the model bench and its fault were added. The model bench takes 13 to 15 s a corner on one core, and the fault reruns gain_207 at every corner, but no whole run has been timed with them.
 
 There are two configurations. signoff/molrodamp.toml holds every row of the specification on the whole amplifier, with the core extracted. signoff/molrodamp_core.toml checks the drawn core (DRC, LVS, extraction and the row core_gain_207).
 
@@ -134,7 +134,7 @@ The decks in benches/ share one fixture (benches/fixture.sp): the antenna as an 
 | logic | the sequencer's self-checking bench and reset test in Icarus (scripts/logic.tcl), failed checks and unknown outputs |
 | flow | the sequencer through the stock OpenROAD flow (flow/flow.tcl), slack at the slow and fast corners and violations after routing |
 | mode | the whole amplifier with the sequencer in Icarus (d_cosim) after a supply ramp with the antenna open: margin from OUT settling to test_ready, test ratio after test_ready, OUT's recovery after the exit (scripts/mode.tcl) |
-| model | command bench (scripts/model.tcl): measures the model's parameters on the transistors, fits its excess phase, and compares the model's gain and loop phase at 207 MHz with the transistors' |
+| model | command bench (scripts/model.tcl): measures the model's parameters on the transistors, fits its excess phase, compares the model's gain and loop phase at 207 MHz with the transistors', and runs the im3 bench's two tones on both |
 
 Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project. It must make the named row or check fail.
 
