@@ -202,7 +202,9 @@ Model
 
 model/molrodamp.va describes the loop with the input stage's transconductance and its second- and third-order terms, its input capacitance, the first stage's gain and the pole at node x, the second stage into AOUT's resistance and capacitance, Cf, Rf, Rz and the load, and an excess-phase term. The model bench measures every parameter on the extracted core at the corner it is given and fits the excess phase to the forward gain at 174, 207 and 240 MHz. The architecture page gives the equations and how each parameter is measured.
 
-``make records`` uses the model at the slow corner for what CI cannot hold, IM3 against input level and a long two-tone spectrum. doc/records/model_slow.rst holds the results with the command that made them.
+The model's gain at 207 MHz follows the transistors within 0.04 dB and its loop phase within 1 degree at every corner (columns in the tables above). Its distortion is less exact. The bench also runs the im3 bench's two 10 mV tones on both, and the model's 10 MHz difference tone agrees within 0.5 dB at every corner, but its IM3 lies between 2.3 dB above and 6.1 dB below the transistors' (-67.0 against -60.9 dBc at slow). The design notes give what is left out.
+
+``make records`` uses the model at the slow corner for what CI cannot hold, IM3 against input level and a long two-tone spectrum. doc/records/model_slow.rst holds the results with the command that made them. Read its IM3 for the slope against level, which is third order from 1 to 10 mV a tone, not for the level, which is about 6 dB better than the transistors'.
 
 Plots
 -----
