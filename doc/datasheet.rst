@@ -86,7 +86,7 @@ Hold test_en low. The sequencer keeps DUM and INJ low, so the plates of the test
 Test mode
 ---------
 
-Raise test_en with the antenna open. The sequencer raises DUM, which grounds a 3 pF dummy on RFIN in place of the antenna, then raises INJ after a break of 4 cycles, which connects the 1 pF test capacitor to TEST, and raises test_ready 150 cycles later (3 us at 50 MHz). Drive TEST with a 207 MHz tone and measure the test-mode gain Gt from the TEST pin's voltage to OUT. Lower test_en to leave. The sequencer drops test_ready and INJ at once and DUM 4 cycles later, and OUT is back within 1 mV of its normal level about 0.6 us after that.
+Raise test_en with the antenna open. The sequencer raises DUM, which grounds a 3 pF dummy on RFIN in place of the antenna, then raises INJ after a break of 4 cycles, which connects the 1 pF test capacitor to TEST, and raises test_ready 150 cycles later (3 us at 50 MHz). Drive TEST with a 207 MHz tone and measure the test-mode gain Gt from the TEST pin's voltage to OUT. Lower test_en to leave. The sequencer drops test_ready and INJ at once and DUM 4 cycles later. OUT steps by 127 to 168 mV and is back within 1 mV of its normal level 0.35 to 0.57 us after test_ready falls (mode bench, extracted core).
 
 The first entry after power-up drives OUT to about 1.4 V for a microsecond, because DUM grounds a plate that the supply ramp left charged. The settle count covers this with margin at every corner (the row mode_ready below). With a clock slower than 50 MHz the wait only grows.
 
@@ -111,7 +111,7 @@ A part has an antenna-path gain of 8 to 12 V/V at every test ratio seen over the
 Results
 -------
 
-The figures below come from ``signoff run signoff/molrodamp.toml`` with the core extracted, unless a line says otherwise. The corners are those of the specification, tt (1.8 V, 27 C), slow (ss, 1.75 V, 70 C, res and cap high), fast (ff, 1.85 V, 0 C, res and cap low) and slow_cold (ss, 1.75 V, 0 C, res and cap high), and five crossings that the project adds, all at 1.75 V. These are fast_hot (ff, 70 C, res and cap low), ff_hot_high (ff, 70 C, res and cap high), ss_cold_low (ss, 0 C, res and cap low), ff_hot_reslow (ff, 70 C, res low, cap high) and ss_cold_reshigh (ss, 0 C, res high, cap low).
+The figures below come from ``signoff run signoff/molrodamp.toml`` in the clean clone that ``.ci/run`` tested, with the core extracted, unless a line says otherwise. The sequencer's figures come from its Icarus benches and from its routed layout in the stock OpenROAD flow, whose slow corner is ss, 100 C, 1.60 V and whose fast corner is ff, -40 C, 1.95 V. The corners are those of the specification, tt (1.8 V, 27 C), slow (ss, 1.75 V, 70 C, res and cap high), fast (ff, 1.85 V, 0 C, res and cap low) and slow_cold (ss, 1.75 V, 0 C, res and cap high), and five crossings that the project adds, all at 1.75 V. These are fast_hot (ff, 70 C, res and cap low), ff_hot_high (ff, 70 C, res and cap high), ss_cold_low (ss, 0 C, res and cap low), ff_hot_reslow (ff, 70 C, res low, cap high) and ss_cold_reshigh (ss, 0 C, res high, cap low).
 
 .. list-table::
    :header-rows: 1
@@ -154,12 +154,12 @@ The figures below come from ``signoff run signoff/molrodamp.toml`` with the core
      - 0.942 (ss_cold_reshigh) and 1.081 (slow_cold)
    * - test ratio after test_ready, mode bench
      - 0.9 to 1.1
-     - 
-     - 
+     - 1.009
+     - 0.941 (ss_cold_reshigh) and 1.079 (slow_cold)
    * - margin from OUT settling to test_ready (us)
      - at least 0
-     - 
-     - 
+     - 1.70
+     - 1.30 (ff_hot_high)
    * - transient gain of a 20 mV tone (V/V)
      - 8 to 12
      - 10.11
@@ -182,18 +182,192 @@ The figures below come from ``signoff run signoff/molrodamp.toml`` with the core
      - 
    * - model gain against the transistors at 207 MHz (dB)
      - within 0.5
-     - 
-     - 
+     - +0.018
+     - +0.031 (ff_hot_high)
    * - model loop phase against the transistors at 207 MHz (deg)
      - within 3
+     - -0.78
+     - -0.95 (ff_hot_high)
+   * - sequencer bench failures and unknown outputs
+     - 0
+     - 0 and 0
      - 
+   * - sequencer slack, setup and hold at the flow's slow and fast corners (ns)
+     - at least 0
      - 
+     - 14.41 and 0.31 (slow), 15.47 and 0.15 (fast)
 
 The second-order products have no limit. The same two-tone run at slow gives a 10 MHz difference tone of -25.3 dBc, a sum tone at 410 MHz of -31.4 dBc and second harmonics at 400 and 420 MHz of -37.5 and -37.4 dBc at OUT. They lie outside the band but take part of the ADC's range.
 
 The schematic core carries no wiring, so its gain is 8 to 11 % higher than the extracted core's and it passes 12 V/V at ss_cold_low and ss_cold_reshigh. It is given only for comparison (``signoff sim signoff/molrodamp.toml ac test --schematic --samples 0``). The model column comes from the model bench, which fits the model at each corner to that corner's extracted core.
 
 .. corner tables begin
+
+The tables below were generated by scripts/corner_table.tcl (``make datasheet``) from the runs of ``signoff sim signoff/molrodamp.toml ac test --schematic --samples 0`` in build/signoff/schematic/spec for the schematic core and of ``signoff run signoff/molrodamp.toml`` in build/signoff/molrodamp/spec for the extracted core and the model. Do not edit them by hand.
+
+Gain at 207 MHz and test ratio
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gain, schematic (V/V)
+     - gain, extracted (V/V)
+     - gain, model (V/V)
+     - model error (dB)
+     - test ratio, schematic
+     - test ratio, extracted
+   * - tt
+     - 11.12
+     - 10.14
+     - 10.16
+     - +0.018
+     - 1.009
+     - 1.010
+   * - slow
+     - 10.20
+     - 9.42
+     - 9.45
+     - +0.021
+     - 1.077
+     - 1.073
+   * - fast
+     - 11.86
+     - 10.65
+     - 10.67
+     - +0.016
+     - 0.942
+     - 0.946
+   * - slow_cold
+     - 10.98
+     - 10.18
+     - 10.20
+     - +0.015
+     - 1.084
+     - 1.081
+   * - fast_hot
+     - 10.45
+     - 9.31
+     - 9.33
+     - +0.022
+     - 0.949
+     - 0.954
+   * - ff_hot_high
+     - 9.68
+     - 8.89
+     - 8.92
+     - +0.031
+     - 1.075
+     - 1.071
+   * - ss_cold_low
+     - 12.20
+     - 10.99
+     - 11.01
+     - +0.013
+     - 0.942
+     - 0.947
+   * - ff_hot_reslow
+     - 9.38
+     - 8.53
+     - 8.55
+     - +0.024
+     - 1.071
+     - 1.068
+   * - ss_cold_reshigh
+     - 12.64
+     - 11.49
+     - 11.51
+     - +0.015
+     - 0.937
+     - 0.942
+
+Extracted core
+~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - flatness at 174 MHz (dB)
+     - flatness at 240 MHz (dB)
+     - phase margin, antenna (deg)
+     - phase margin, test (deg)
+     - OUT DC level (V)
+     - test ratio after test_ready
+     - test_ready margin (us)
+   * - tt
+     - +0.54
+     - -0.55
+     - 109.1
+     - 109.0
+     - 0.631
+     - 1.009
+     - 1.70
+   * - slow
+     - +0.52
+     - -0.53
+     - 103.6
+     - 106.9
+     - 0.632
+     - 1.072
+     - 1.57
+   * - fast
+     - +0.57
+     - -0.58
+     - 116.6
+     - 112.5
+     - 0.636
+     - 0.945
+     - 1.89
+   * - slow_cold
+     - +0.45
+     - -0.46
+     - 100.9
+     - 103.9
+     - 0.644
+     - 1.079
+     - 1.67
+   * - fast_hot
+     - +0.68
+     - -0.68
+     - 124.3
+     - 119.0
+     - 0.618
+     - 0.955
+     - 1.76
+   * - ff_hot_high
+     - +0.53
+     - -0.55
+     - 108.9
+     - 112.5
+     - 0.576
+     - 1.073
+     - 1.30
+   * - ss_cold_low
+     - +0.59
+     - -0.60
+     - 111.7
+     - 108.2
+     - 0.684
+     - 0.944
+     - 2.01
+   * - ff_hot_reslow
+     - +0.55
+     - -0.57
+     - 112.6
+     - 116.4
+     - 0.618
+     - 1.068
+     - 1.65
+   * - ss_cold_reshigh
+     - +0.57
+     - -0.58
+     - 108.7
+     - 105.5
+     - 0.644
+     - 0.941
+     - 1.71
 
 .. corner tables end
 
@@ -211,7 +385,7 @@ Plots
 
 ``make plots`` draws these from runs of the extracted core (scripts/plots.tcl, which needs gnuplot). Each title names its bench, its corner and the commit it was drawn from. The gain curves come from the ac bench at every corner, the noise density from the noise bench at slow over the band it sweeps, the spectrum from the im3 bench's waveform at slow and the loop gain from the stab bench at tt in both modes.
 
-In the two-tone spectrum the 10 MHz difference tone and the second-order products at 400 to 420 MHz stand well above the third-order products at 190 and 220 MHz. The bins between them fall from about -53 dBc at 20 MHz roughly as 1/f. The tones start at the operating point, as the specification's test asks, so this is most likely the DC loop's own settling inside the window. A longer run that would show it was not made.
+In the two-tone spectrum the 10 MHz difference tone and the second-order products at 400 to 420 MHz stand well above the third-order products at 190 and 220 MHz. The bins between them fall from about -53 dBc at 20 MHz roughly as 1/f. The tones start at the operating point, as the specification's test asks, and the DC loop's own settling from that start leaks into the window. A copy of the im3 deck run once for 1.1 us at slow outside CI gave -62.3 dBc of IM3 measured from 1 us, against -60.9 dBc in the specification's window.
 
 .. image:: gain_corners.png
 

@@ -18,7 +18,7 @@ The first plan was reviewed before any design work by reviewers who had no part 
    * - A loop-gain window of 1.2 to 1.5 leaves the test ratio no margin over the MIM spread (1.10 at slow_cold, 0.90 at fast).
      - blocker
      - \|L(207 MHz)\| of 0.8 to 1.0 at tt with phase no later than -95 degrees, INJ switch at most 25 ohm at slow, test gain taken from the TEST pin's voltage, floating plates counted in normal mode.
-     - test at every corner and 10 mismatch seeds. Passes the 0.9 to 1.1 limit: 0.942 to 1.081 over the nine corners, and 1.0094 to 1.0104 under mismatch. The mode bench, with the sequencer switching the transistors, gives 0.941 to 1.080. Misses the 0.93 to 1.07 target at slow (1.073), slow_cold (1.081) and ff_hot_high (1.071), after three recorded attempts (design notes, and signoff/pending). The crossing of ff at 0 C with res and cap high, run once outside CI with Cf at 10 x 9.5 um, gave 1.081.
+     - test at every corner and 10 mismatch seeds. Passes the 0.9 to 1.1 limit: 0.942 to 1.081 over the nine corners, and 1.0094 to 1.0104 under mismatch. The mode bench, with the sequencer switching the transistors, gives 0.941 to 1.079. Misses the 0.93 to 1.07 target at slow (1.073), slow_cold (1.081) and ff_hot_high (1.071), after three recorded attempts (design notes, and signoff/pending). The crossing of ff at 0 C with res and cap high, run once outside CI with Cf at 10 x 9.5 um, gave 1.081.
    * - Cf sized for T = 0.8 at -90 degrees gives a gain of 14.2 at tt.
      - blocker
      - Cf sized from the loop's complex T.
@@ -34,7 +34,7 @@ The first plan was reviewed before any design work by reviewers who had no part 
    * - No bench drives the transistors from the sequencer, so a wrong switch order or a short settle count passes every row.
      - major
      - A mode bench with the sequencer in d_cosim, at every corner.
-     - The mode bench (benches/mode.sp) runs the extracted core with the sequencer in d_cosim at every corner, and the rows mode_ready and mode_ratio hold its margin to test_ready (at least 1.30 us, at ff_hot_high) and its test ratio (0.941 to 1.080). The planted fault short_settle_count (15 cycles) makes mode_ready fail (-1.0 us at tt). The sequencer's own orders and counts are checked in Icarus by the logic bench (logic_bench, 0 failed checks), and the planted fault inj_with_dum makes it fail.
+     - The mode bench (benches/mode.sp) runs the extracted core with the sequencer in d_cosim at every corner, and the rows mode_ready and mode_ratio hold its margin to test_ready (at least 1.30 us, at ff_hot_high) and its test ratio (0.941 to 1.079). The planted fault short_settle_count (15 cycles) makes mode_ready fail (-1.0 us at tt). The sequencer's own orders and counts are checked in Icarus by the logic bench (logic_bench, 0 failed checks), and the planted fault inj_with_dum makes it fail.
    * - The IM3 budget added products of the same tones as powers.
      - minor
      - Budget in amplitude, tail of at least 2.5 mA.

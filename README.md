@@ -30,13 +30,13 @@ The core (molrodamp_core) is drawn, and every row is judged on its extracted net
 | IM3 at slow (dBc) | at most -50 (stretch -60) | -60.9 |
 | supply power at tt (mW) | at most 20 | 14.7 |
 | test ratio | 0.9 to 1.1 | 0.942 to 1.081 |
-| test ratio after test_ready, mode bench | 0.9 to 1.1 | 0.941 to 1.080 |
+| test ratio after test_ready, mode bench | 0.9 to 1.1 | 0.941 to 1.079 |
 | margin from OUT settling to test_ready (us) | at least 0 | 1.30 (ff_hot_high) |
 | model gain against the transistors (dB) | within 0.5 | +0.013 to +0.031 |
 | sequencer bench failures, unknown outputs | 0 | 0, 0 |
 | sequencer slack at the flow's slow and fast corners (ns) | at least 0 | 0.149 (hold, fast) |
 
-The design's own goal for the test ratio (0.93 to 1.07) is missed at the corners with res and cap high, and the noise stretch row is missed. signoff/pending lists both with their reasons, and nothing else is open.
+Both configurations end in SIGNOFF PASS. The design's own goal for the test ratio (0.93 to 1.07) is missed at the corners with res and cap high, and the noise stretch row is missed. signoff/pending lists both with their reasons, and nothing else is open.
 
 The schematic core carries no wiring and gives 8 to 11 % more gain than the extracted core, so it passes 12 V/V at ss_cold_low and ss_cold_reshigh. It is kept for comparison only. The extracted wiring adds about 530 fF to node x, 250 fF to AOUT and 120 fF to RFIN, 10.6 fF of it across Cf. doc/design-notes.rst explains the moves of more than 2 %, which were measured with Cf at 10 x 9.5 um, before its last trim to 10 x 9.9 um.
 
@@ -98,7 +98,7 @@ On a fresh machine, run the commands below from the project's root.
 | `make cosim` | compiles the sequencer for ngspice's d_cosim into build/cosim/molrodamp_ctrl_cosim.vvp |
 | `make test` | draws the core, compiles the model, runs the scripts' tests, compiles the sequencer for d_cosim, then `signoff run` on each configuration in signoff/, and prints signoff/pending (this is what CI runs) |
 
-`.ci/run` installs the packages it needs, checks the tools, runs `make test` and prints its own time. A whole run in a clean clone took 163 s on 8 cores, most of it in the whole amplifier's configuration. That was before the model bench and its fault were added. The model bench takes 13 to 15 s a corner on one core, and the fault reruns gain_207 at every corner, but no whole run has been timed with them.
+`.ci/run` installs the packages it needs, checks the tools, runs `make test` and prints its own time. A whole run in a clean clone took 1052 s on 8 cores. The planted faults take 746 s of it, most of that in short_settle_count, which reruns the mode bench (about 80 s a corner) at every corner one after another. The model bench takes 13 to 15 s a corner on one core.
 
 There are two configurations. signoff/molrodamp.toml holds every row of the specification on the whole amplifier, with the core extracted. signoff/molrodamp_core.toml checks the drawn core (DRC, LVS, extraction and the row core_gain_207).
 
