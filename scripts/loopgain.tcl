@@ -19,18 +19,7 @@ set start_phase_limit 45.0
 # each vector a real and an imaginary column under its name. Returns a dict of
 # path, frequencies and columns (name to a list of real and imaginary pairs).
 proc load {path names} {
-    # Read the text
-    if {![file exists $path]} {
-        error "$path: file not found"
-    }
-    if {[catch {open $path r} channel]} {
-        error "$path: cannot open: $channel"
-    }
-    set text [read $channel]
-    close $channel
-    if {[string trim $text] eq ""} {
-        error "$path: file is empty"
-    }
+    set text [tone::read_text $path]
     set lines [split [string trimright $text "\n"] "\n"]
 
     # Check the header

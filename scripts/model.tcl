@@ -178,6 +178,15 @@ wrdata output.txt v(aout) i(vshortin) i(vshortout)
 }]
 }
 
+# Give the model's parameters as continuation lines of its .model card
+proc model_card {parameters} {
+    set card ""
+    foreach name $modelfit::parameter_names {
+        append card [format "+ %s=%.10g\n" $name [dict get $parameters $name]]
+    }
+    return $card
+}
+
 # Write the model's deck
 #
 # The model stands in for the core in the same fixture, with the probe
@@ -185,10 +194,7 @@ wrdata output.txt v(aout) i(vshortin) i(vshortout)
 proc model_deck {parameters} {
     global root
     set fixture [file join $root benches fixture.sp]
-    set card ""
-    foreach name $modelfit::parameter_names {
-        append card [format "+ %s=%.10g\n" $name [dict get $parameters $name]]
-    }
+    set card [model_card $parameters]
     return [string map [list @FIXTURE@ $fixture @CARD@ $card] {molrodamp model bench, model
 
 .include @FIXTURE@
@@ -270,10 +276,7 @@ wrdata two_tone.txt v(out)
 proc model_two_tone_deck {parameters} {
     global root
     set fixture [file join $root benches fixture.sp]
-    set card ""
-    foreach name $modelfit::parameter_names {
-        append card [format "+ %s=%.10g\n" $name [dict get $parameters $name]]
-    }
+    set card [model_card $parameters]
     return [string map [list @FIXTURE@ $fixture @CARD@ $card] {molrodamp model bench, model's two tones
 
 .include @FIXTURE@

@@ -1,11 +1,10 @@
 # Loop model fitting library
 
+source [file join [file dirname [file normalize [info script]]] tone.tcl]
+
 namespace eval modelfit {
     variable pi [expr {acos(-1.0)}]
     variable degrees [expr {180.0 / acos(-1.0)}]
-
-    # Match numbers by pattern, because string is double also takes nan, inf and hex.
-    variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
     # Allow frequencies to differ by 1 ppm, because wrdata prints ten digits.
     variable frequency_tolerance 1e-6
@@ -79,20 +78,7 @@ proc modelfit::jw {frequency} {
 # (width 1). Returns a dict of path, scale (the first column) and columns,
 # each a list of numbers or of {real imaginary} pairs.
 proc modelfit::load {path scale_name names width} {
-    variable number_pattern
-
-    # Read the text
-    if {![file exists $path]} {
-        error "$path: file not found"
-    }
-    if {[catch {open $path r} channel]} {
-        error "$path: cannot open: $channel"
-    }
-    set text [read $channel]
-    close $channel
-    if {[string trim $text] eq ""} {
-        error "$path: file is empty"
-    }
+    set text [tone::read_text $path]
     set lines [split [string trimright $text "\n"] "\n"]
 
     # Check the header
@@ -112,19 +98,7 @@ proc modelfit::load {path scale_name names width} {
     set line_number 1
     foreach line [lrange $lines 1 end] {
         incr line_number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != $count} {
-            error "$path: line $line_number has [llength $fields] fields, expected $count"
-        }
-
-        # Convert with scan, because expr reads a leading zero as octal
-        set numbers {}
-        foreach field $fields {
-            if {![regexp $number_pattern $field] || [scan $field %g number] != 1 || abs($number) > 1e300} {
-                error "$path: line $line_number: \"$field\" is not a finite number"
-            }
-            lappend numbers $number
-        }
+        set numbers [tone::row $path $line_number $line $count]
         lappend scale [lindex $numbers 0]
         for {set k 0} {$k < [llength $names]} {incr k} {
             set first [expr {1 + $k * $width}]

@@ -27,6 +27,22 @@ proc tone::waveform_path {arguments name usage} {
     error "SIGNOFF_DIR is not set and no file was given"
 }
 
+# Read a whole data file, which must exist and hold more than blanks
+proc tone::read_text {path} {
+    if {![file exists $path]} {
+        error "$path: file not found"
+    }
+    if {[catch {open $path r} channel]} {
+        error "$path: cannot open: $channel"
+    }
+    set text [read $channel]
+    close $channel
+    if {[string trim $text] eq ""} {
+        error "$path: file is empty"
+    }
+    return $text
+}
+
 # Read one row of numbers
 #
 # Checks the count of fields and converts each with scan, because expr reads a
@@ -54,18 +70,7 @@ proc tone::row {path line_number line width} {
 proc tone::load {path names} {
     variable step_tolerance
 
-    # Read the text
-    if {![file exists $path]} {
-        error "$path: file not found"
-    }
-    if {[catch {open $path r} channel]} {
-        error "$path: cannot open: $channel"
-    }
-    set text [read $channel]
-    close $channel
-    if {[string trim $text] eq ""} {
-        error "$path: file is empty"
-    }
+    set text [read_text $path]
 
     # Split lines, dropping only the final newline
     if {[string index $text end] eq "\n"} {
