@@ -41,7 +41,7 @@ records: layout model
 	tclsh scripts/records.tcl build/signoff/molrodamp.sim.model/spec/model/slow/model_parameters.txt doc/records/model_slow.rst
 
 # fill the datasheet's corner tables from the last signoff run and a schematic run
-datasheet: model cosim
+datasheet: model
 	signoff sim signoff/molrodamp.toml ac test --schematic --samples 0 --out build/signoff/schematic
 	tclsh scripts/corner_table.tcl build/signoff/schematic/spec build/signoff/molrodamp/spec doc/datasheet.rst
 
