@@ -8,10 +8,13 @@ xamplifier vdd 0 iref rfin test out dum inj molrodamp
 set num_threads=1
 
 * integrate output noise over the band
-noise v(out) vemf lin 67 174meg 240meg
+noise v(out) vemf lin 67 174meg 240meg 1
 setplot noise2
 let vout_avg_nv = onoise_total/sqrt(66e6)*1e9
 print vout_avg_nv
+
+* list every generator for the breakdown
+print all > noise_generators.txt
 wrdata noise_density.txt noise1.onoise_spectrum
 .endc
 
