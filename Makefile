@@ -79,8 +79,8 @@ signoff: layout model cosim | build
 	cat signoff/pending; \
 	exit $$status
 
-# print every bench's figures at the typical corner
-typical: model
+# print every bench's figures at the typical corner, drawing the core first
+typical: layout model
 	@for bench in $(BENCHES); do \
 		signoff sim signoff/molrodamp.toml $$bench --corner tt --samples 0 || exit 1; \
 	done

@@ -10,7 +10,8 @@ set num_threads=1
 * integrate output noise over the band
 noise v(out) vemf lin 67 174meg 240meg 1
 setplot noise2
-let vout_avg_nv = onoise_total/sqrt(66e6)*1e9
+let noise_band_hz = 66e6
+let vout_avg_nv = onoise_total/sqrt(noise_band_hz)*1e9
 print vout_avg_nv
 
 * list every generator for the breakdown
