@@ -10,6 +10,13 @@ import sys
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 CORNER_ROW = "test_ratio"
 MISMATCH_ROW = "test_ratio_mismatch"
+SPREAD_ROW = "test_ratio_mismatch_high"
+
+# Guard band: three times the upper 95 % confidence bound on the ratio's relative sigma under
+# mismatch, from at least 30 samples at one corner.
+GUARD_SIGMAS = 3.0
+CONFIDENCE_Z = 1.6449
+SPREAD_MIN_SAMPLES = 30
 
 # The specification's gain row at 207 MHz, and the test mode's share of it
 GAIN_MIN = 8.0
@@ -63,9 +70,11 @@ def read_values(path):
         raise InputError(f"{path}: header \"{','.join(header)}\" lacks column {', '.join(missing)}")
     index = {name: header.index(name) for name in COLUMNS}
 
-    # Collect the two rows
+    # Collect the rows
     corners = {}
     samples = {}
+    spread = {}
+    seen = set()
     for line_number, fields in enumerate(lines[1:], start=2):
         if not fields:
             raise InputError(f"{path}: line {line_number} is empty")
@@ -73,12 +82,13 @@ def read_values(path):
             raise InputError(f"{path}: line {line_number} has {len(fields)} fields, expected {len(header)}")
         row = fields[index["row"]]
         where = fields[index["where"]]
-        if row not in (CORNER_ROW, MISMATCH_ROW):
+        if row not in (CORNER_ROW, MISMATCH_ROW, SPREAD_ROW):
             continue
         if fields[index["unit"]] != "1":
             raise InputError(f"{path}: line {line_number}: unit \"{fields[index['unit']]}\", expected \"1\"")
         value = parse_value(fields[index["value"]], path, line_number)
         entry = (value, where)
+        seen.add(row)
 
         if row == CORNER_ROW:
             if where in corners:
@@ -89,13 +99,17 @@ def read_values(path):
             if not match:
                 raise InputError(f"{path}: line {line_number}: \"{where}\" is not \"CORNER sample N\"")
             samples.setdefault(match.group(1), []).append(entry)
+            if row == SPREAD_ROW:
+                spread.setdefault(match.group(1), []).append(value)
 
-    # Check that both rows are there
+    # Check that every row is there
     if not corners:
         raise InputError(f"{path}: no row {CORNER_ROW}")
-    if not samples:
+    if MISMATCH_ROW not in seen:
         raise InputError(f"{path}: no row {MISMATCH_ROW}")
-    return corners, samples
+    if not spread:
+        raise InputError(f"{path}: no row {SPREAD_ROW}")
+    return corners, samples, spread
 
 
 def excursion(corners, samples, path):
@@ -112,6 +126,25 @@ def excursion(corners, samples, path):
             if nominal - value > fall[0]:
                 fall = (nominal - value, where)
     return rise, fall
+
+
+def sigma_bound(spread, path):
+    """Return the spread row's corner, sample count, relative sigma and its upper confidence bound."""
+    if len(spread) != 1:
+        raise InputError(f"{path}: {SPREAD_ROW} has samples at {', '.join(sorted(spread))}, expected one corner")
+    corner, values = next(iter(spread.items()))
+    count = len(values)
+    if count < SPREAD_MIN_SAMPLES:
+        raise InputError(f"{path}: {SPREAD_ROW} has {count} samples, expected at least {SPREAD_MIN_SAMPLES}")
+
+    # Take the sample sigma about the samples' own mean
+    mean = sum(values) / count
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (count - 1)) / mean
+
+    # Bound it from above with the chi-square law (Wilson and Hilferty's form of its lower quantile)
+    freedom = count - 1
+    chi_square = freedom * (1 - 2 / (9 * freedom) - CONFIDENCE_Z * math.sqrt(2 / (9 * freedom))) ** 3
+    return corner, count, sigma, sigma * math.sqrt(freedom / chi_square)
 
 
 def write_limits(path, values_path, minimum, maximum, notes):
@@ -133,7 +166,7 @@ def main():
 
     # Read the ratios
     progress(f"reading {arguments.values}")
-    corners, samples = read_values(arguments.values)
+    corners, samples, spread = read_values(arguments.values)
     sample_count = sum(len(entries) for entries in samples.values())
     progress(f"found {CORNER_ROW} at {len(corners)} corners and {sample_count} mismatch samples "
              f"at {', '.join(sorted(samples))}")
@@ -145,29 +178,36 @@ def main():
     corner_low = corners[low_corner][0]
     progress(f"corners give {corner_low:.5f} at {low_corner} to {corner_high:.5f} at {high_corner}")
 
-    # Widen them by the mismatch excursion
+    # Widen them by the statistical guard band, or by a sample seen further out
+    spread_corner, spread_count, sigma, sigma_upper = sigma_bound(spread, arguments.values)
+    guard = GUARD_SIGMAS * sigma_upper
+    progress(f"{SPREAD_ROW} gives a relative sigma of {sigma:.6f} from {spread_count} samples at {spread_corner}, "
+             f"{sigma_upper:.6f} at 95 % confidence")
     (rise, rise_where), (fall, fall_where) = excursion(corners, samples, arguments.values)
-    ratio_high = corner_high + rise
-    ratio_low = corner_low - fall
-    high_note = (f"R_high {ratio_high:.5f} is {corner_high:.5f} at {high_corner} plus {rise:.5f}, "
-                 f"the largest rise of a mismatch sample about its own corner"
-                 + (f" ({rise_where})" if rise_where else ""))
-    low_note = (f"R_low {ratio_low:.5f} is {corner_low:.5f} at {low_corner} less {fall:.5f}, "
-                f"the largest fall of a mismatch sample about its own corner"
-                + (f" ({fall_where})" if fall_where else ""))
-    progress("widened each corner extreme by the mismatch excursion")
+    guard_high = corner_high * guard
+    guard_low = corner_low * guard
+    basis = f"{GUARD_SIGMAS:g} sigma at 95 % confidence"
+    high_basis = basis if guard_high >= rise else f"the largest rise of a mismatch sample, {rise_where}"
+    low_basis = basis if guard_low >= fall else f"the largest fall of a mismatch sample, {fall_where}"
+    added_high = max(guard_high, rise)
+    added_low = max(guard_low, fall)
+    ratio_high = corner_high + added_high
+    ratio_low = corner_low - added_low
+    high_note = f"R_high {ratio_high:.5f} is {corner_high:.5f} at {high_corner} plus {added_high:.5f} ({high_basis})"
+    low_note = f"R_low {ratio_low:.5f} is {corner_low:.5f} at {low_corner} less {added_low:.5f} ({low_basis})"
+    progress("widened each corner extreme by its guard band")
 
     # Bound the test-mode gain
     # Snap to 1e-6 of a step first, so that a product like 2 x 1.0815 is not pushed a step out.
     scale = 10 ** DECIMALS
     minimum = math.ceil(round(GAIN_MIN * TEST_SHARE * ratio_high * scale, 6)) / scale
     maximum = math.floor(round(GAIN_MAX * TEST_SHARE * ratio_low * scale, 6)) / scale
+    print(f"ratio_sigma = {sigma:.6f}")
+    print(f"ratio_sigma_upper = {sigma_upper:.6f}")
     print(f"ratio_low = {ratio_low:.5f}")
     print(f"ratio_high = {ratio_high:.5f}")
-    print(f"ratio_low_seen: {low_corner} ({corner_low:.5f}) less {fall:.5f}"
-          + (f" ({fall_where})" if fall_where else ""))
-    print(f"ratio_high_seen: {high_corner} ({corner_high:.5f}) plus {rise:.5f}"
-          + (f" ({rise_where})" if rise_where else ""))
+    print(f"ratio_low_seen: {low_corner} ({corner_low:.5f}) less {added_low:.5f} ({low_basis})")
+    print(f"ratio_high_seen: {high_corner} ({corner_high:.5f}) plus {added_high:.5f} ({high_basis})")
     print(f"test_gain_min = {minimum:.{DECIMALS}f}")
     print(f"test_gain_max = {maximum:.{DECIMALS}f}")
     sys.stdout.flush()
@@ -184,7 +224,10 @@ def main():
         f"so min = {GAIN_MIN * TEST_SHARE:g} R_high and max = {GAIN_MAX * TEST_SHARE:g} R_low, each rounded inwards.",
         high_note + ".",
         low_note + ".",
-        f"Rows {CORNER_ROW} ({len(corners)} corners) and {MISMATCH_ROW} ({sample_count} samples).",
+        f"The guard band is {GUARD_SIGMAS:g} times the upper 95 % confidence bound on the ratio's relative sigma",
+        f"under mismatch, {sigma_upper:.6f} from a sample sigma of {sigma:.6f} over {spread_count} samples at {spread_corner},",
+        f"unless a mismatch sample was seen further out.",
+        f"Rows {CORNER_ROW} ({len(corners)} corners), {MISMATCH_ROW} and {SPREAD_ROW} ({sample_count} samples in all).",
     ]
     write_limits(arguments.output, arguments.values, minimum, maximum, notes)
     progress(f"wrote {arguments.output}")

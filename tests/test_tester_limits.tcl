@@ -75,16 +75,26 @@ proc limits_refuse {title values pattern} {
 
 # Work out a known answer
 #
-# Corners 0.95 to 1.05 and samples 0.02 below to 0.01 above tt's 1.00 give
-# R_low 0.93 and R_high 1.06, so the limits are 2 x 1.06 and 3 x 0.93.
+# Corners 0.95 to 1.05, and 30 samples at beta alternating 1.04 and 1.06, whose sigma is
+# 0.0101710, or 0.0096867 of their mean. Its upper 95 % bound with 29 degrees of freedom
+# is 1.279801 times that (chi-square 17.7057), so the guard band is 3 x 0.0123970 = 0.037191,
+# R_high is 1.05 x 1.037191 = 1.089051 and R_low 0.95 x 0.962809 = 0.914668.
+# The limits are then 2 x 1.089051 and 3 x 0.914668, rounded inwards.
 limits_expect "tester limits known answer" [file join $limits_cases known.csv] \
-    2.120 2.790 0.93 1.06 alpha beta
+    2.179 2.744 0.914668 1.089051 alpha beta
+
+# Widen by a sample seen beyond the guard band, 0.10 under tt, to R_low 0.85
+limits_expect "tester limits sample beyond the guard band" [file join $limits_cases wide_sample.csv] \
+    2.179 2.550 0.85 1.089051 alpha beta
 
 # Pick the extremes with the highest ratio first, then last
+#
+# Samples at alpha alternate 1.078 and 1.082, a relative sigma of 0.0018835 and a guard band
+# of 3 x 1.279801 x 0.0018835 = 0.0072316, so R_high is 1.087810 and R_low 0.913347.
 limits_expect "tester limits highest ratio first" [file join $limits_cases highest_first.csv] \
-    2.168 2.751 0.917 1.084 delta alpha
+    2.176 2.740 0.913347 1.087810 delta alpha
 limits_expect "tester limits highest ratio last" [file join $limits_cases highest_last.csv] \
-    2.168 2.751 0.917 1.084 delta alpha
+    2.176 2.740 0.913347 1.087810 delta alpha
 
 # Refuse an empty window after printing the ratios
 set result [limits_run [file join $limits_cases empty_window.csv]]
@@ -101,3 +111,6 @@ limits_refuse "tester limits missing column" [file join $limits_cases no_unit_co
 limits_refuse "tester limits nan" [file join $limits_cases nan.csv] {line 5: "nan" is not a number}
 limits_refuse "tester limits negative ratio" [file join $limits_cases negative.csv] {line 5: ratio -0.95 is not positive}
 limits_refuse "tester limits empty value" [file join $limits_cases empty_value.csv] {line 5: the value is empty}
+limits_refuse "tester limits missing spread row" [file join $limits_cases no_spread_row.csv] {no row test_ratio_mismatch_high}
+limits_refuse "tester limits too few spread samples" [file join $limits_cases few_spread_samples.csv] {has 29 samples, expected at least 30}
+limits_refuse "tester limits spread at two corners" [file join $limits_cases spread_two_corners.csv] {samples at alpha, beta, expected one corner}
