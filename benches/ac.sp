@@ -8,7 +8,9 @@ xamplifier vdd 0 iref rfin test out dum inj molrodamp
 set num_threads=1
 
 * sweep the antenna path
-ac dec 100 10meg 2g
+* Stop at 3.03 GHz, where ngspice's decade step equals that of the old 2 GHz
+* sweep, so that the band's points and figures stay where they were.
+ac dec 100 10meg 3.0276844g
 let gain = mag(v(out)/v(emf))
 wrdata ac_gain.txt gain
 
@@ -19,6 +21,15 @@ meas ac gain_240 find gain at=240e6
 let flat_174_db = 20*log10(gain_174/gain_207)
 let flat_240_db = 20*log10(gain_240/gain_207)
 print flat_174_db flat_240_db
+
+* measure out-of-band rejection
+meas ac gain_100 find gain at=100e6
+meas ac gain_470 find gain at=470e6
+meas ac gain_900 find gain at=900e6
+let reject_100_db = 20*log10(gain_100/gain_207)
+let reject_470_db = 20*log10(gain_470/gain_207)
+let reject_900_db = 20*log10(gain_900/gain_207)
+print reject_100_db reject_470_db reject_900_db
 .endc
 
 .end

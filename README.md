@@ -122,7 +122,7 @@ The decks in benches/ share one fixture (benches/fixture.sp): the antenna as an 
 
 | bench | what it measures |
 |---|---|
-| ac | gain from the antenna EMF to OUT, 10 MHz to 2 GHz |
+| ac | gain from the antenna EMF to OUT, 10 MHz to 3 GHz, and the rejection at 100, 470 and 900 MHz against 207 MHz |
 | test | antenna-path gain, then test-mode gain from the TEST pin's voltage with the antenna open |
 | stab | loop gain by Tian's double injection between AOUT and FB, with the antenna and in test mode |
 | noise | output noise over 174 to 240 MHz (.noise estimate, test path off) |
