@@ -8,8 +8,8 @@ xamplifier vdd 0 iref rfin test out dum inj molrodamp
 set num_threads=1
 
 * sweep the antenna path
-* Stop at 3.03 GHz, where ngspice's decade step equals that of the old 2 GHz
-* sweep, so that the band's points and figures stay where they were.
+* Stop at 3.03 GHz, because ngspice spreads a decade sweep evenly to its stop
+* and this stop keeps the points of a sweep to 2 GHz, so the band figures stay.
 ac dec 100 10meg 3.0276844g
 let gain = mag(v(out)/v(emf))
 wrdata ac_gain.txt gain

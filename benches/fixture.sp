@@ -2,10 +2,10 @@
 
 .param aemf=1 atest=0 dumlevel=0 injlevel=0
 .param tone1=0 freq1=207meg tone2=0 freq2=210meg toneat=0 testtone=0 testat=0
-.param supplystart=1 ramp=1u
+.param supplystart=1 ramp=1u asupply=0
 
 * supply through the package
-vsupply supply 0 dc {vdd} pwl(0 {supplystart*vdd} {ramp} {vdd})
+vsupply supply 0 dc {vdd} ac {asupply} pwl(0 {supplystart*vdd} {ramp} {vdd})
 rsupply supply vdd 0.2
 
 * reference current with its source resistance
