@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: test scripts layout model records picture cosim signoff typical tester-limits plots datasheet clean
+.PHONY: test scripts layout model records phantom crossings picture cosim signoff typical tester-limits plots datasheet clean
 
 # run what CI runs
 test: layout model scripts cosim signoff
@@ -39,6 +39,16 @@ records: layout model
 	signoff sim signoff/molrodamp.toml model --corner slow --samples 0
 	@mkdir -p doc/records
 	tclsh scripts/records.tcl build/signoff/molrodamp.sim.model/spec/model/slow/model_parameters.txt doc/records/model_slow.rst
+
+# record the phantom zero at the input, with resistance added to the antenna
+phantom: layout model
+	@mkdir -p doc/records
+	tclsh scripts/study.tcl phantom doc/records/phantom_zero.rst
+
+# record Rz shorted and the crossings outside the configuration's corners
+crossings: layout model
+	@mkdir -p doc/records
+	tclsh scripts/study.tcl crossings doc/records/rz_and_crossings.rst
 
 # fill the datasheet's corner tables from the last signoff run and a schematic run
 datasheet: model
