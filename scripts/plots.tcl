@@ -163,13 +163,27 @@ proc draw {name script} {
     progress "wrote $output ([file size $output] bytes)"
 }
 
+# Run the ac bench at every corner once for both gain plots
+#
+# Returns pairs of corner and the path of its gain data.
+proc gain_curves {} {
+    global gain_curves
+    if {![info exists gain_curves]} {
+        set gain_curves {}
+        foreach corner [corner_names] {
+            set run [simulate ac $corner {ac_gain.txt}]
+            set rows [read_columns [dict get $run files ac_gain.txt] 2]
+            lappend gain_curves $corner [write_data gain_$corner.dat $rows]
+        }
+    }
+    return $gain_curves
+}
+
 # Plot the gain at every corner
 proc plot_gain {state} {
     set curves {}
-    foreach corner [corner_names] {
-        set run [simulate ac $corner {ac_gain.txt}]
-        set rows [read_columns [dict get $run files ac_gain.txt] 2]
-        lappend curves [write_data gain_$corner.dat $rows] $corner
+    foreach {corner path} [gain_curves] {
+        lappend curves $path $corner
     }
     set plots {}
     set style 0
@@ -190,6 +204,37 @@ proc plot_gain {state} {
         "set label 1 'band' at 190e6, graph 0.05" \
         "set arrow 1 from 174e6, 8 to 240e6, 8 nohead dt 3 lc rgb 'red'" \
         "set arrow 2 from 174e6, 12 to 240e6, 12 nohead dt 3 lc rgb 'red'" \
+        "plot [join $plots {, }]"] "\n"]
+}
+
+# Plot the gain in dB from 10 MHz to 3 GHz at every corner
+proc plot_wideband {state} {
+    set plots {}
+    set style 0
+    foreach {corner path} [gain_curves] {
+        incr style
+        lappend plots "'$path' using 1:(20.0 * log10(\$2)) with lines lw 1.5 dt [expr {$style > 5 ? 2 : 1}] title '$corner'"
+    }
+    set marks {}
+    set index 0
+    foreach frequency {100e6 470e6 900e6} {
+        incr index
+        lappend marks "set arrow [expr {$index + 2}] from $frequency, graph 0 to $frequency, graph 1 nohead dt 3 lc rgb '#808080'" \
+            "set label [expr {$index + 1}] '[format %.0f [expr {$frequency / 1e6}]] MHz' at $frequency, graph 0.95 offset 0.3, 0 font ',8'"
+    }
+    draw gain_wideband [join [list \
+        "set title \"Gain from the antenna EMF to OUT, 10 MHz to 3 GHz, at every corner\\nextracted core, signoff sim ac, $state\"" \
+        "set logscale x" \
+        "set format x '%.0s%c'" \
+        "set xrange \[10e6:3e9\]" \
+        "set yrange \[-30:30\]" \
+        "set ytics 10" \
+        "set xlabel 'frequency (Hz)'" \
+        "set ylabel 'gain (dB)'" \
+        "set key bottom left font ',8' maxrows 5" \
+        "set object 1 rectangle from 174e6, graph 0 to 240e6, graph 1 behind fillcolor rgb '#e4ecf7' fillstyle solid noborder" \
+        "set label 1 'band' at 180e6, graph 0.05" \
+        {*}$marks \
         "plot [join $plots {, }]"] "\n"]
 }
 
@@ -346,7 +391,7 @@ proc plot_loop {state} {
 
 proc main {arguments} {
     global data_folder
-    set known {gain noise spectrum loop}
+    set known {gain wideband noise spectrum loop}
     set chosen [expr {[llength $arguments] > 0 ? $arguments : $known}]
     foreach name $chosen {
         if {$name ni $known} {
