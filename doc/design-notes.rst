@@ -201,3 +201,37 @@ Amplifier driven to the rail on entering test mode
 --------------------------------------------------
 
 The plates of Ctest and Cdum that face their switches float in normal mode, and after the supply ramp Cdum's plate sits well above ground. When DUM grounds it, the step couples through 3 pF into RFIN, and OUT runs up to about 1.4 V and stays there until the feedback resistor has carried the charge away. In the mode bench OUT came back within 1 mV of its test-mode level between 1.0 us (ss_cold_low) and 1.7 us (ff_hot_high) after INJ over the nine corners (``signoff sim signoff/molrodamp.toml mode``, one corner a run). The circuit was left as it is, because only the first entry after power-up is slow and the tester waits for test_ready. The settle count of 150 cycles (3 us at 50 MHz) covers it with 1.3 us of margin, and the planted fault tests/faults/short_settle_count.patch (15 cycles) is caught by the row mode_ready.
+
+Phantom zero at the input does not limit the band
+-------------------------------------------------
+
+A resistor Rin in series with the antenna was meant to give the gain a pole at 1/(2 pi Rs Cant) above the band, as Rz does with the ADC's load, with Rs = 4 ohm + Rin. Inside the loop it does not. The gain with Rin against the gain without it is
+
+.. code-block:: text
+
+    G_Rin / G = 1 / (1 + s Rs Cant k),    k = (rho + L) / (1 + L),    rho = (Cp + Cf) / (Cant + Cp + Cf)
+
+where L is the loop gain and Cp is the rest of the input node's capacitance, so rho is about 0.32. The pole stands at 1/(2 pi Rs Cant) only where \|L\| is much larger than 1. Here \|L\| at 207 MHz is 0.73 at -81.8 degrees at tt and 0.93 at -81.4 degrees at slow_cold (stab bench, extracted core), and it falls above the band, so k tends to rho and the zero that Rin puts in the loop gain cancels most of the pole. With those loop gains the relation gives 9.51, 9.19 and 8.18 V/V at tt for 40, 60 and 124 ohm added, and the runs below give 9.47, 9.14 and 8.12 V/V.
+
+``make phantom`` adds each resistance to the antenna in copies of the ac bench at tt and slow_cold and of the noise bench at slow, on the extracted core (doc/records/phantom_zero.rst, commit 910dbdbd9e74, Cf at 10 x 9.9 um):
+
+=====  ===========  ============  ============  ================  =================  =================  =============
+added  gain at tt   470 MHz, tt   900 MHz, tt   gain, slow_cold   470 MHz,           900 MHz,           noise at slow
+(ohm)  (V/V)        (dB)          (dB)          (V/V)             slow_cold (dB)     slow_cold (dB)     (nV/rtHz)
+=====  ===========  ============  ============  ================  =================  =================  =============
+0      10.139       -4.38         -12.46        10.184            -3.81              -11.47             17.94
+40     9.474        -4.94         -12.66        9.482             -4.58              -11.89             18.41
+60     9.140        -5.17         -12.77        9.124             -4.91              -12.07             18.52
+124    8.118        -5.79         -13.11        8.023             -5.71              -12.49             18.49
+=====  ===========  ============  ============  ================  =================  =================  =============
+
+The columns at 470 and 900 MHz are the gain there against the gain at 207 MHz. 124 ohm buys 1.4 dB at 470 MHz and 0.7 dB at 900 MHz for 20 % of the in-band gain, and at slow_cold it takes the gain to 8.02 V/V, next to the 8 V/V limit. The noise rises by 0.5 nV/rtHz with the resistor's own noise and then stops rising, because the gain falls with it.
+
+No band-limit mode is built, for these reasons:
+
+- At \|L\| of 0.5 to 0.9 in the band, and less above it, the pole is mostly cancelled by the zero that it puts in the loop gain, so a useful resistance buys about 1 dB.
+- The in-band gain and the noise pay for it, 10 % of gain and 0.6 nV/rtHz at 60 ohm.
+- A switch that bypasses Rin would sit on RFIN at the input's Vgs, 0.77 V at slow and 0.82 V at ss_cold_low. An nfet_01v8 with its gate at VDD has about 0.12 V of overdrive there at slow and 0.02 V at ss_cold_low, so a 10 ohm switch would be about 540 um wide and put 1.24 pF on IN, which costs 11.6 % of gain and takes the noise to about 21.7 nV/rtHz (figures worked by hand in the design review of the plan beyond the specification, not run).
+- The loop gain cannot be raised to make the pole stand. The test ratio stays within 0.9 to 1.1 over the MIM corners only because \|T\| follows the test mode's feedback factor with the sensitivity Re(1/(1+L)), which is large only while \|L\| is near 1.
+
+The out-of-band figures are printed instead, with no limit: the ac bench's reject_100_db, reject_470_db and reject_900_db, and the oob bench's products of two tones at 430 and 640 MHz.
