@@ -233,7 +233,7 @@ proc plot_wideband {state} {
         "set ylabel 'gain (dB)'" \
         "set key bottom left font ',8' maxrows 5" \
         "set object 1 rectangle from 174e6, graph 0 to 240e6, graph 1 behind fillcolor rgb '#e4ecf7' fillstyle solid noborder" \
-        "set label 1 'band' at 180e6, graph 0.88" \
+        "set label 1 'band' at 180e6, graph 0.6" \
         {*}$marks \
         "plot [join $plots {, }]"] "\n"]
 }

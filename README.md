@@ -46,30 +46,32 @@ The loop-gain bench also prints the loop gain at 207 MHz and the gain margin of 
 
 ### The phantom zero
 
-Rz (200 ohm) isolates the ADC's 1 pF from AOUT above the band, and its zero with the load adds phase lead at the loop's crossover. The table compares the extracted core (with Cf at 10 x 9.5 um) with Rz shorted from outside the core in a copy of the stab and test benches, run once with `signoff sim` outside CI.
+Rz (200 ohm) isolates the ADC's 1 pF from AOUT above the band, and its zero with the load adds phase lead at the loop's crossover. The table compares the extracted core (Cf at 10 x 9.9 um) with Rz shorted from outside the core in copies of the stab, ac and test benches. `make crossings` runs them with `signoff sim` outside CI and writes doc/records/rz_and_crossings.rst, from which these figures come (commit 910dbdbd9e74).
 
 | figure | tt, with Rz | tt, Rz shorted | slow_cold, with Rz | slow_cold, Rz shorted |
 |---|---|---|---|---|
-| phase margin, antenna (deg) | 110.5 | 104.7 | 102.1 | 93.7 |
-| phase margin, test mode (deg) | 110.4 | 104.4 | 105.2 | 97.4 |
-| loop phase at 207 MHz, antenna (deg) | -81.7 | -89.4 | -81.3 | -89.8 |
-| gain margin, antenna (dB) | 23.3 | 20.6 | 21.4 | 19.1 |
-| gain at 207 MHz (V/V) | 10.31 | 11.49 | 10.40 | 11.74 |
-| test ratio | 1.010 | 1.010 | 1.080 | 1.079 |
+| phase margin, antenna (deg) | 109.1 | 103.0 | 100.9 | 92.2 |
+| phase margin, test mode (deg) | 109.0 | 102.8 | 103.9 | 95.9 |
+| loop phase at 207 MHz, antenna (deg) | -81.8 | -89.5 | -81.4 | -89.9 |
+| gain margin, antenna (dB) | 22.9 | 20.2 | 21.1 | 18.9 |
+| gain at 207 MHz (V/V) | 10.14 | 11.29 | 10.18 | 11.49 |
+| test ratio | 1.010 | 1.010 | 1.081 | 1.081 |
 
-Without Rz the loop's phase at 207 MHz moves to -90 degrees and the margin falls by 6 to 8 degrees. The gain rises by 12 %, which Cf would have to take back.
+Without Rz the loop's phase at 207 MHz moves to -90 degrees and the margin falls by 6 to 9 degrees. The gain rises by 11 to 13 %, which Cf would have to take back.
+
+A resistor in series with the antenna does not limit the band in the same way, because the loop gain near 1 cancels most of its pole. `make phantom` adds 40, 60 and 124 ohm to the antenna in copies of the ac and noise benches and writes doc/records/phantom_zero.rst. 60 ohm moves the gain at 470 MHz from -4.38 to -5.17 dB against 207 MHz at tt and costs 10 % of the in-band gain. The design notes give the relation and the reasons why no band-limit mode is built.
 
 ### Crossings run outside CI
 
-The other crossings that the specification's ranges allow were run once with the shortest benches (ac and test) on the extracted core with Cf at 10 x 9.5 um, through a copy of the configuration with them added as corners. Every one passes and lies inside the gain goal.
+The other crossings that the specification's ranges allow are run with the shortest benches (ac and test) on the extracted core, through a scratch copy of the configuration under build/ with them added as corners (`make crossings`, doc/records/rz_and_crossings.rst, commit 910dbdbd9e74). Every one passes and lies inside the gain goal.
 
 | crossing | gain (V/V) | test ratio |
 |---|---|---|
-| ff, 1.75 V, 0 C, res and cap low | 10.74 | 0.948 |
-| ss, 1.75 V, 70 C, res and cap low | 10.07 | 0.956 |
-| ff, 1.75 V, 0 C, res and cap high | 10.02 | 1.081 |
-| tt, 1.8 V, 0 C | 10.71 | 1.010 |
-| tt, 1.8 V, 70 C | 9.71 | 1.011 |
+| ff, 1.75 V, 0 C, res and cap low | 10.57 | 0.947 |
+| ss, 1.75 V, 70 C, res and cap low | 9.94 | 0.954 |
+| ff, 1.75 V, 0 C, res and cap high | 9.82 | 1.082 |
+| tt, 1.8 V, 0 C | 10.52 | 1.010 |
+| tt, 1.8 V, 70 C | 9.56 | 1.010 |
 
 ### Layout
 
@@ -92,7 +94,9 @@ On a fresh machine, run the commands below from the project's root.
 | `make typical` | runs every bench at the typical corner and prints its figures (run `make layout` first) |
 | `make picture` | writes doc/molrodamp_core_layout.png from the GDS |
 | `make records` | runs the model bench at the slow corner, then the model's IM3 sweep and long two-tone spectrum, into doc/records/model_slow.rst |
-| `make plots` | runs the benches that the datasheet's plots need on the extracted core and draws doc/gain_corners.png, doc/noise_density.png, doc/two_tone_spectrum.png and doc/loop_gain.png (needs gnuplot-nox) |
+| `make phantom` | runs copies of the ac bench (tt, slow_cold) and the noise bench (slow) with 0, 40, 60 and 124 ohm added to the antenna, into doc/records/phantom_zero.rst |
+| `make crossings` | runs the stab, ac and test benches with Rz shorted at tt and slow_cold, and the ac and test benches at five crossings, into doc/records/rz_and_crossings.rst |
+| `make plots` | runs the benches that the datasheet's plots need on the extracted core and draws doc/gain_corners.png, doc/gain_wideband.png (10 MHz to 3 GHz), doc/noise_density.png, doc/two_tone_spectrum.png and doc/loop_gain.png (needs gnuplot-nox) |
 | `make tester-limits` | writes doc/tester_limits.csv, the tester's limits on the test-mode gain, from the last `signoff run` |
 | `make datasheet` | runs the ac and test benches on the schematic core and fills the datasheet's corner tables from that run and the last `signoff run` (scripts/corner_table.tcl) |
 | `make cosim` | compiles the sequencer for ngspice's d_cosim into build/cosim/molrodamp_ctrl_cosim.vvp |
@@ -118,7 +122,7 @@ The top level only wires the leaf blocks. AOUT and FB are separate pins of the c
 
 ## Benches
 
-The decks in benches/ share one fixture (benches/fixture.sp): the antenna as an EMF source with 4 ohm and 4 pF, 1 pF on OUT, IREF from 0.1 mA with 1 Mohm in parallel, VDD through 0.2 ohm, TEST from 50 ohm at 0 V, and DUM and INJ through 100 ohm. The supply source's ac amplitude (asupply) is 0 except in the supply bench. The IM3, out-of-band, function and start-up benches hand their waveforms to scripts/im3.tcl, scripts/oob.tcl and scripts/gain.tcl, and the loop-gain bench hands its probe runs to scripts/loopgain.tcl, which prints the phase margin, the gain margin and the loop gain at 207 MHz of both loops. The model bench writes its own decks from scripts/model.tcl and fits the model with scripts/modelfit.tcl. `tclsh tests/run.tcl` tests those scripts, the model fit, scripts/merge_fingers.tcl, scripts/logic.tcl, the report reader of flow/flow.tcl, scripts/mode.tcl, scripts/corner_table.tcl, the spectrum of scripts/spectrum.tcl and scripts/tester_limits.py (with $PYTHON_EXE when it is set, else python3). A failing test case that must stay in is listed in tests/misses with its reason, and is then reported as a miss without failing the run. The list is empty.
+The decks in benches/ share one fixture (benches/fixture.sp): the antenna as an EMF source with 4 ohm and 4 pF, 1 pF on OUT, IREF from 0.1 mA with 1 Mohm in parallel, VDD through 0.2 ohm, TEST from 50 ohm at 0 V, and DUM and INJ through 100 ohm. The supply source's ac amplitude (asupply) is 0 except in the supply bench. The IM3, out-of-band, function and start-up benches hand their waveforms to scripts/im3.tcl, scripts/oob.tcl and scripts/gain.tcl, and the loop-gain bench hands its probe runs to scripts/loopgain.tcl, which prints the phase margin, the gain margin and the loop gain at 207 MHz of both loops. The model bench writes its own decks from scripts/model.tcl and fits the model with scripts/modelfit.tcl. `tclsh tests/run.tcl` tests those scripts, the model fit, scripts/merge_fingers.tcl, scripts/logic.tcl, the report reader of flow/flow.tcl, scripts/mode.tcl, scripts/corner_table.tcl, the spectrum of scripts/spectrum.tcl, the deck copies and figure reader of scripts/study.tcl and scripts/tester_limits.py (with $PYTHON_EXE when it is set, else python3). A failing test case that must stay in is listed in tests/misses with its reason, and is then reported as a miss without failing the run. The list is empty.
 
 | bench | what it measures |
 |---|---|
@@ -159,5 +163,7 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 | doc/design-notes.rst | each design failure with its cause and fix |
 | doc/design_review.rst | the design review's findings and the run that covers each |
 | doc/records/model_slow.rst | the model's IM3 against input level and long two-tone spectrum at slow |
+| doc/records/phantom_zero.rst | gain, rejection and noise with resistance added in series with the antenna |
+| doc/records/rz_and_crossings.rst | the loop, gain and test ratio with Rz shorted, and the crossings run outside CI |
 | doc/tester_limits.csv | the tester's limits on the test-mode gain, written by scripts/tester_limits.py |
 
