@@ -371,6 +371,61 @@ Extracted core
 
 .. corner tables end
 
+Out-of-band behaviour
+---------------------
+
+The amplifier has no band-limit mode. Above the band its gain falls only with the forward amplifier's own roll-off, about 4 to 5 dB down at 470 MHz and 11 to 14 dB down at 900 MHz, so a strong signal outside the band reaches OUT with little loss. The design notes explain why a resistor in series with the antenna cannot help at this loop gain. The figures below have no limit. They come from ``signoff sim signoff/molrodamp.toml BENCH --corner CORNER --samples 0`` on the extracted core at commit 842a532, one bench at one corner a run. The ac bench's come from ``make plots`` at all nine corners, and the oob and supply benches were run at tt, slow and fast_hot only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bench
+     - tt
+     - slow
+     - fast_hot
+     - nine corners
+   * - gain at 100 MHz against 207 MHz (dB)
+     - ac
+     - +1.61
+     - +1.56
+     - +2.07
+     - +1.33 (slow_cold) to +2.07 (fast_hot)
+   * - gain at 470 MHz against 207 MHz (dB)
+     - ac
+     - -4.38
+     - -4.42
+     - -5.33
+     - -3.81 (slow_cold) to -5.33 (fast_hot)
+   * - gain at 900 MHz against 207 MHz (dB)
+     - ac
+     - -12.46
+     - -13.66
+     - -14.08
+     - -11.47 (slow_cold) to -14.08 (fast_hot)
+   * - product at 210 MHz (640 - 430 MHz) against a 10 mV tone at 207 MHz (dB)
+     - oob
+     - -19.45
+     - -19.75
+     - -20.93
+     - not run
+   * - product at 220 MHz (2 x 430 - 640 MHz) against a 10 mV tone at 207 MHz (dB)
+     - oob
+     - -42.38
+     - -43.60
+     - -44.65
+     - not run
+   * - gain from the supply source to OUT at 207 MHz (V/V)
+     - supply
+     - 0.172
+     - 0.200
+     - 0.188
+     - not run
+
+The oob bench drives two 10 mV tones at 430 and 640 MHz from the antenna EMF and measures OUT over a coherent window from 50 to 150 ns after the operating point (scripts/oob.tcl). Each product is given against the output of a single 10 mV tone at 207 MHz, which the same deck takes from its ac gain at 207 MHz. The second-order product at 210 MHz is the one to plan for. At about -20 dB, two 10 mV interferers at 430 and 640 MHz put as much into the band as a 1 mV signal at 210 MHz. In the printed spectrum at tt the bins next to both products lie near -62 dB, so the settling from the operating point moves them by less than 1 dB.
+
+The supply bench drives the supply source behind the fixture's 0.2 ohm with the antenna connected and its EMF at zero. The extraction holds capacitance only, so the core's rails are ideal in it, and the figure leaves out their resistance.
+
 Model
 -----
 
@@ -383,11 +438,13 @@ The model's gain at 207 MHz follows the transistors within 0.04 dB and its loop 
 Plots
 -----
 
-``make plots`` draws these from runs of the extracted core (scripts/plots.tcl, which needs gnuplot). Each title names its bench, its corner and the commit it was drawn from. The gain curves come from the ac bench at every corner, the noise density from the noise bench at slow over the band it sweeps, the spectrum from the im3 bench's waveform at slow and the loop gain from the stab bench at tt in both modes.
+``make plots`` draws these from runs of the extracted core (scripts/plots.tcl, which needs gnuplot). Each title names its bench, its corner and the commit it was drawn from. The gain curves come from the ac bench at every corner, in V/V over the band and in dB from 10 MHz to 3 GHz, the noise density from the noise bench at slow over the band it sweeps, the spectrum from the im3 bench's waveform at slow and the loop gain from the stab bench at tt in both modes.
 
 In the two-tone spectrum the 10 MHz difference tone and the second-order products at 400 to 420 MHz stand well above the third-order products at 190 and 220 MHz. The bins between them fall from about -53 dBc at 20 MHz roughly as 1/f. The tones start at the operating point, as the specification's test asks, and the DC loop's own settling from that start leaks into the window. A copy of the im3 deck run once for 1.1 us at slow outside CI gave -62.3 dBc of IM3 measured from 1 us, against -60.9 dBc in the specification's window.
 
 .. image:: gain_corners.png
+
+.. image:: gain_wideband.png
 
 .. image:: noise_density.png
 

@@ -107,3 +107,25 @@ The first plan was reviewed before any design work by reviewers who had no part 
      - minor
      - The page is corrected, and both are listed as departures.
      - Not a run.
+
+The plan beyond the specification
+---------------------------------
+
+Once the specification stood on the extracted core, the plan for the work beyond it (lower noise, out-of-band behaviour, power-down and the whole IP drawn) was first written with a band-limit mode, a resistor in series with the antenna that a switch could bypass. A reviewer who had no part in that plan worked it by hand on a three-node loop model fitted to the measured tt figures, and the first case was then run on the extracted core in a scratch copy. The plan was fixed as the table says, and no limit was eased. The review's other findings concern the power-down mode and the redrawn core, which are not built yet, and they are not in this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 25 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - The phantom zero at the input cannot limit the band at this loop gain. With Rs = 4 ohm + Rin, G_Rin/G = 1/(1 + s Rs Cant k) with k = (rho + L)/(1 + L) and rho about 0.32, and with \|L\| of 0.52 to 0.93 at 207 MHz and falling above it, the pole is mostly cancelled by the zero it puts in the loop gain. 60 ohm added moved the gain at 470 MHz from -4.4 to -5.2 dB against 207 MHz at tt and cut the in-band gain by 10 %.
+     - blocker
+     - No band-limit mode. The study is recorded with its runs, and the out-of-band figures are printed with no limit.
+     - ``make phantom`` (doc/records/phantom_zero.rst) on the extracted core, Rin of 0, 40, 60 and 124 ohm: at tt the gain falls from 10.14 to 9.47, 9.14 and 8.12 V/V, and the gain at 470 MHz moves from -4.38 to -4.94, -5.17 and -5.79 dB. The design notes hold the relation, which predicts those gains within 0.8 %. The ac bench prints reject_100_db, reject_470_db and reject_900_db at every corner, and the oob bench the products of two tones at 430 and 640 MHz. Neither has a limit.
+   * - A bypass switch for Rin would have almost no overdrive. RFIN sits at the input's Vgs, 0.77 V at slow and 0.82 V at ss_cold_low, so an nfet_01v8 with its gate at VDD has about 0.12 V and 0.02 V of overdrive, and a 10 ohm switch would be 540 um wide with 1.24 pF on IN (11.6 % of gain, noise 21.7 nV/rtHz).
+     - major
+     - Moot without a band-limit mode. A switch on RFIN or IN is to be sized from the input's DC level at ss_cold_low, with its resistance and capacitance in the noise budget.
+     - None. The figures are the review's hand calculation and were not run.
