@@ -6,6 +6,7 @@ xamplifier vdd 0 iref rfin test out dum inj molrodamp
 
 .control
 set num_threads=1
+save out emf
 
 * take the in-band reference from the ac gain
 * A 10 mV tone at 207 MHz is not coherent with the 100 ns window, so its output

@@ -6,6 +6,7 @@ xamplifier vdd 0 iref rfin test out dum inj molrodamp
 
 .control
 set num_threads=1
+save out supply
 
 * drive the supply with the antenna quiet
 alterparam aemf=0

@@ -255,11 +255,19 @@ proc study::state {} {
     if {$changes ne ""} {
         append state " with uncommitted changes"
     }
-    set core [read_text [file join cells molrodamp_core.sp]]
-    if {![regexp -line {^x\S*\s+\S+\s+\S+\s+sky130_fd_pr__cap_mim_m3_1\s+w=(\S+)\s+l=(\S+)} $core -> width length]} {
-        error "cells/molrodamp_core.sp: no MIM capacitor line for Cf"
+
+    # Find Cf as the MIM units between FB and IN
+    set units {}
+    foreach line [split [read_text [file join cells molrodamp_core.sp]] "\n"] {
+        if {[regexp -nocase {^x\S*\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+w=(\S+)\s+l=(\S+)} $line -> top bottom width length]
+            && [lsort [string toupper [list $top $bottom]]] eq {FB IN}} {
+            lappend units "$width x $length um"
+        }
     }
-    return [dict create state $state cf "$width x $length um"]
+    if {[llength $units] == 0} {
+        error "cells/molrodamp_core.sp: no MIM capacitor between FB and IN"
+    }
+    return [dict create state $state cf [join $units " and "]]
 }
 
 # Give the head of a record
