@@ -63,7 +63,7 @@ A resistor in series with the antenna does not limit the band in the same way, b
 
 ### Crossings run outside CI
 
-The other crossings that the specification's ranges allow are run with the shortest benches (ac and test) on the extracted core, through a scratch copy of the configuration under build/ with them added as corners (`make crossings`, doc/records/rz_and_crossings.rst, commit 910dbdbd9e74). Every one passes and lies inside the gain goal.
+The other crossings that the specification's ranges allow are run with the shortest benches (ac and test) on the extracted core, through a scratch copy of the configuration under build/ with them added as corners (`make crossings`, doc/records/rz_and_crossings.rst, commit 910dbdbd9e74). Every one meets the specification's limits (8 to 12 V/V and a test ratio of 0.9 to 1.1). The test ratio of 1.082 at ff, 0 C with res and cap high misses the design's own goal of 0.93 to 1.07, as the project's corners with res and cap high do.
 
 | crossing | gain (V/V) | test ratio |
 |---|---|---|
