@@ -374,7 +374,7 @@ Extracted core
 Out-of-band behaviour
 ---------------------
 
-The amplifier has no band-limit mode. Above the band its gain falls only with the forward amplifier's own roll-off, about 4 to 5 dB down at 470 MHz and 11 to 14 dB down at 900 MHz, so a strong signal outside the band reaches OUT with little loss. The design notes explain why a resistor in series with the antenna cannot help at this loop gain. The figures below have no limit. They come from ``signoff sim signoff/molrodamp.toml BENCH --corner CORNER --samples 0`` on the extracted core at commit 842a532, one bench at one corner a run. The ac bench's come from ``make plots`` at all nine corners, and the oob and supply benches were run at tt, slow and fast_hot only.
+The amplifier has no band-limit mode. Above the band its gain falls only with the forward amplifier's own roll-off, about 4 to 5 dB down at 470 MHz and 11 to 14 dB down at 900 MHz, so a strong signal outside the band reaches OUT with little loss. The design notes explain why a resistor in series with the antenna cannot help at this loop gain. The figures below have no limit. They come from ``signoff sim signoff/molrodamp.toml BENCH --corner CORNER --samples 0`` on the extracted core, one bench at one corner a run, at all nine corners. The ac bench's come from ``make plots`` at commit 842a532, and the oob and supply benches' from commit 118925f.
 
 .. list-table::
    :header-rows: 1
@@ -408,19 +408,19 @@ The amplifier has no band-limit mode. Above the band its gain falls only with th
      - -19.45
      - -19.75
      - -20.93
-     - not run
+     - -18.89 (ss_cold_low) to -21.08 (ff_hot_high)
    * - product at 220 MHz (2 x 430 - 640 MHz) against a 10 mV tone at 207 MHz (dB)
      - oob
      - -42.38
      - -43.60
      - -44.65
-     - not run
+     - -41.29 (fast) to -45.77 (ff_hot_high)
    * - gain from the supply source to OUT at 207 MHz (V/V)
      - supply
      - 0.172
      - 0.200
      - 0.188
-     - not run
+     - 0.157 (fast) to 0.220 (ss_cold_reshigh)
 
 The oob bench drives two 10 mV tones at 430 and 640 MHz from the antenna EMF and measures OUT over a coherent window from 50 to 150 ns after the operating point (scripts/oob.tcl). Each product is given against the output of a single 10 mV tone at 207 MHz, which the same deck takes from its ac gain at 207 MHz. The second-order product at 210 MHz is the one to plan for. At about -20 dB, two 10 mV interferers at 430 and 640 MHz put as much into the band as a 1 mV signal at 210 MHz. In the printed spectrum at tt the bins next to both products lie near -62 dB, so the settling from the operating point moves them by less than 1 dB.
 
