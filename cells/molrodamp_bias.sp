@@ -17,16 +17,16 @@ xn_tail_cascode vbt_raw IREF tail_sink VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=3
 xn_tail_sink tail_sink mirror_gate VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
 * sink the source leg
-* Leave this sink without a cascode, because its drain is VBP, only 0.33 V at slow_cold.
-* five fingers, 50 uA, one source unit
-xn_source_sink vbp_raw mirror_gate VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74
+* Leave this sink without a cascode, because its drain is VBP, only 0.27 V at slow_cold.
+* five fingers of 10.67 um, 67 uA, one source unit
+xn_source_sink vbp_raw mirror_gate VSS VSS sky130_fd_pr__nfet_01v8 w=53.35 l=1 nf=5 ad=9.28 as=9.28 pd=65.76 ps=65.76
 
 * sink the cascode bias leg
-* eight fingers, 80 uA, drain down to 0.16 V
-xn_bias_sink vbpc_raw mirror_gate VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+* eight fingers of 10.67 um, 107 uA, drain down to 0.16 V
+xn_bias_sink vbpc_raw mirror_gate VSS VSS sky130_fd_pr__nfet_01v8 w=85.36 l=1 nf=8 ad=12.38 as=15.47 pd=87.68 ps=109.6
 
 * mirror the source unit, low-voltage cascode
-* one source unit, 10 uA/um as in the core
+* one source unit, 13 uA/um as in the core
 xp_source source_drain vbp_raw VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * one cascode unit, so the reference sees the units' Vsd
 xp_source_cascode vbp_raw vbpc_raw source_drain VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -36,7 +36,7 @@ xp_source_cascode vbp_raw vbpc_raw source_drain VDD sky130_fd_pr__pfet_01v8 w=5 
 * fraction of the units' Vdsat and VBPC tracks that Vdsat over the corners.
 * Repeat single-finger instances here, so the kit picks the same
 * model bin as for the core's units whether it bins by total or by finger width.
-* two source units, 80 uA
+* two source units, 107 uA
 xp_triode_1 triode_drain vbp_raw VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xp_triode_2 triode_drain vbp_raw VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * cascode length at 57 uA/um, its extra overdrive adds the rest of the units' Vsd
@@ -50,14 +50,14 @@ xp_tail tail_drain vbt_raw VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.
 xp_tail_cascode vbt_raw vbpc_raw tail_drain VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * replicate the input cascode
-* one source unit, 50 uA
+* one source unit, 67 uA
 xp_replica_source vbnc_raw vbp_raw VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 8.2 kohm drops 0.41 V, so the replica's Vds matches the core cascode's
-xr_replica_drain vbnc_raw replica_drain VSS sky130_fd_pr__res_high_po_0p35 l=7.27
-* input cascode length and density, 10 uA/um
+* 6.1 kohm drops 0.41 V, so the replica's Vds matches the core cascode's
+xr_replica_drain vbnc_raw replica_drain VSS sky130_fd_pr__res_high_po_0p35 l=5.4
+* input cascode length and density, 13 uA/um
 xn_replica replica_drain vbnc_raw replica_source VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 7.2 kohm sets about 0.41 V, the input device's Vds, which keeps its output conductance low at ff
-xr_replica_shift replica_source VSS VSS sky130_fd_pr__res_high_po_0p35 l=6.5
+* 5.4 kohm sets about 0.41 V, the input device's Vds, which keeps its output conductance low at ff
+xr_replica_shift replica_source VSS VSS sky130_fd_pr__res_high_po_0p35 l=4.83
 
 * decouple the raw lines
 * about 1.5 pF each, 2 um long fingers keep the channel resistance low

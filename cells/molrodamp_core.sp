@@ -3,11 +3,12 @@
 .subckt molrodamp_core VDD VSS IN OUT AOUT FB VBP VBPC VBT VBNC
 
 * input stage
-* 3.6 mA at 6.5 uA/um holds the input in moderate inversion (gm 53 mS)
+* 4.9 mA at 8.7 uA/um holds the input in moderate inversion (gm 63 mS)
+* Raise the input's current rather than its width, because its gate capacitance adds to the noise gain.
 * Keep the input at l=0.25, because at l=0.15 its output conductance at ff was three times that at ss
 * and carried A1, and with it the gain, 18 % over process.
 * Draw the input, the x load and the replica as one common-centroid pair of rows of 5 um fingers,
-* the input in eight parts of 14 fingers, the load in six of 5 and the replica in three of 1.
+* the input in eight parts of 14 fingers, the load in six of 6 and the replica in four of 1.
 xinput_1 s1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=0.25 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
 xinput_2 s1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=0.25 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
 xinput_3 s1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=0.25 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
@@ -18,41 +19,41 @@ xinput_7 s1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=0.25 nf=14 ad=10.15 as=11.
 xinput_8 s1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=0.25 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
 
 * x load
-* diode of the input's kind and length, 1.4 mA at 9 uA/um (gm 18 mS)
-* Degenerate the load by 24 ohm, because an undegenerated diode swings by a third of its current
+* diode of the input's kind and length, 1.7 mA at 9.4 uA/um (gm 22 mS)
+* Widen the load with the input's gm and cut its degeneration to match, which holds A1 and the level of x.
+* Degenerate the load by 19 ohm, because an undegenerated diode swings by a third of its current
 * and its square law then makes 10 MHz products that raise IM3. A1 is then about 4.2.
-xload_1 x x ls VSS sky130_fd_pr__nfet_01v8 w=25 l=0.25 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-xload_2 x x ls VSS sky130_fd_pr__nfet_01v8 w=25 l=0.25 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-xload_3 x x ls VSS sky130_fd_pr__nfet_01v8 w=25 l=0.25 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-xload_4 x x ls VSS sky130_fd_pr__nfet_01v8 w=25 l=0.25 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-xload_5 x x ls VSS sky130_fd_pr__nfet_01v8 w=25 l=0.25 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-xload_6 x x ls VSS sky130_fd_pr__nfet_01v8 w=25 l=0.25 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-* Degenerate with ten res_high_po units of 237 ohm in parallel, each the replica's own unit.
+xload_1 x x ls VSS sky130_fd_pr__nfet_01v8 w=30 l=0.25 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+xload_2 x x ls VSS sky130_fd_pr__nfet_01v8 w=30 l=0.25 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+xload_3 x x ls VSS sky130_fd_pr__nfet_01v8 w=30 l=0.25 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+xload_4 x x ls VSS sky130_fd_pr__nfet_01v8 w=30 l=0.25 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+xload_5 x x ls VSS sky130_fd_pr__nfet_01v8 w=30 l=0.25 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+xload_6 x x ls VSS sky130_fd_pr__nfet_01v8 w=30 l=0.25 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+* Degenerate with ten res_high_po units of 190 ohm in parallel, each the replica's own unit.
 * Where the res and cap corners move together, their res corner raises A1 as a high MIM lowers Cant/Cf.
-xloaddeg1 ls VSS VSS sky130_fd_pr__res_high_po_5p73 l=2.9
-xloaddeg2 ls VSS VSS sky130_fd_pr__res_high_po_5p73 l=2.9
-xloaddeg3 ls VSS VSS sky130_fd_pr__res_high_po_5p73 l=2.9
-xloaddeg4 ls VSS VSS sky130_fd_pr__res_high_po_5p73 l=2.9
-xloaddeg5 ls VSS VSS sky130_fd_pr__res_high_po_5p73 l=2.9
-xloaddeg6 ls VSS VSS sky130_fd_pr__res_high_po_5p73 l=2.9
-xloaddeg7 ls VSS VSS sky130_fd_pr__res_high_po_5p73 l=2.9
-xloaddeg8 ls VSS VSS sky130_fd_pr__res_high_po_5p73 l=2.9
-xloaddeg9 ls VSS VSS sky130_fd_pr__res_high_po_5p73 l=2.9
-xloaddeg10 ls VSS VSS sky130_fd_pr__res_high_po_5p73 l=2.9
+xloaddeg1 ls VSS VSS sky130_fd_pr__res_high_po_5p73 l=2.2
+xloaddeg2 ls VSS VSS sky130_fd_pr__res_high_po_5p73 l=2.2
+xloaddeg3 ls VSS VSS sky130_fd_pr__res_high_po_5p73 l=2.2
+xloaddeg4 ls VSS VSS sky130_fd_pr__res_high_po_5p73 l=2.2
+xloaddeg5 ls VSS VSS sky130_fd_pr__res_high_po_5p73 l=2.2
+xloaddeg6 ls VSS VSS sky130_fd_pr__res_high_po_5p73 l=2.2
+xloaddeg7 ls VSS VSS sky130_fd_pr__res_high_po_5p73 l=2.2
+xloaddeg8 ls VSS VSS sky130_fd_pr__res_high_po_5p73 l=2.2
+xloaddeg9 ls VSS VSS sky130_fd_pr__res_high_po_5p73 l=2.2
+xloaddeg10 ls VSS VSS sky130_fd_pr__res_high_po_5p73 l=2.2
 
 * array dummies, two fingers at each row end
 xinputdummy_1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.25 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xinputdummy_2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.25 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xinputdummy_3 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.25 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xinputdummy_4 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.25 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xinputdummy_5 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * input cascode
 * the input's width keeps its Cgd off node x
 xcascode x VBNC s1 VSS sky130_fd_pr__nfet_01v8 w=560 l=0.15 nf=112 ad=92.4 as=93.85 pd=596.96 ps=607.54
 
 * input-stage current source
-* 98 units of 50 uA feed the input (3.6 mA) and the load (1.4 mA), long and strongly inverted for low gm
+* 98 units of 67 uA feed the input (4.9 mA) and the load (1.7 mA), long and strongly inverted for low gm
 xsource_1 p1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
 xsource_2 p1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=125 l=0.5 nf=25 ad=18.85 as=18.85 pd=137.54 ps=137.54
 xsource_3 p1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=125 l=0.5 nf=25 ad=18.85 as=18.85 pd=137.54 ps=137.54
@@ -63,7 +64,9 @@ xsourcecascode_3 x VBPC p1 VDD sky130_fd_pr__pfet_01v8 w=210 l=0.15 nf=42 ad=34.
 xsourcecascode_4 x VBPC p1 VDD sky130_fd_pr__pfet_01v8 w=35 l=0.15 nf=7 ad=6.5 as=6.5 pd=42.6 ps=42.6
 
 * VREF replica
-* 3 units into a tenth-size copy of the load give the level of x at the designed split
+* 3 units into a copy of one degeneration unit's share of the load give the level of x at the designed split
+* Give the replica four fingers against its share of 3.6 of the load's 36, because its 3 units
+* carry the load's 50 uA a finger only at that count. Its unit's drop then sits 11 % above the load's.
 * Spread the replica's source units through the source row, each cascode under its source.
 xreplicasource_1 p2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xreplicasource_2 p2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -74,8 +77,9 @@ xreplicacascode_3 r VBPC p2 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 
 xreplica_1 r r rs VSS sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xreplica_2 r r rs VSS sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xreplica_3 r r rs VSS sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* one degeneration unit, ten times the load's 24 ohm, in the middle of the load's units
-xreplicadeg rs VSS VSS sky130_fd_pr__res_high_po_5p73 l=2.9
+xreplica_4 r r rs VSS sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* one degeneration unit, ten times the load's 19 ohm, in the middle of the load's units
+xreplicadeg rs VSS VSS sky130_fd_pr__res_high_po_5p73 l=2.2
 
 * VREF filter
 * 7.9 kohm and 10 pF keep the replica's noise out of the band

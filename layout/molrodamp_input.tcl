@@ -164,7 +164,9 @@ proc molrodamp_input::draw {x y} {
     set pf01 sky130_fd_pr__pfet_01v8
 
     # Set the rows' heights (ring centre lines)
-    set yRes 8.0
+    # Raise the degeneration row as its units shorten, so that their top ends stay put.
+    set degl 2.2
+    set yRes [expr {10.9 - $degl}]
     set yB 20.5
     set yA 27.07
     set yNC 37.3
@@ -251,17 +253,17 @@ proc molrodamp_input::draw {x y} {
     # Each entry is the instance name of rows A and B, nf, and the
     # net of each column, in order.
     set In {VSS s1 VSS s1 VSS s1 VSS s1 VSS s1 VSS s1 VSS s1 VSS}
-    set Ld {ls x ls x ls x}
+    set Ld {ls x ls x ls x ls}
     set arow [list \
         [list xinputdummy_1 xinputdummy_3 2 {VSS VSS VSS} {VSS VSS VSS}] \
         [list xinput_1 xinput_5 14 $In $In] \
-        [list xload_1 xload_4 5 $Ld $Ld] \
+        [list xload_1 xload_4 6 $Ld $Ld] \
         [list xinput_2 xinput_6 14 $In $In] \
-        [list xreplica_1 xinputdummy_5 1 {r rs} {VSS VSS}] \
-        [list xload_2 xload_5 5 $Ld $Ld] \
+        [list xreplica_1 xreplica_4 1 {r rs} {r rs}] \
+        [list xload_2 xload_5 6 $Ld $Ld] \
         [list xreplica_2 xreplica_3 1 {rs r} {rs r}] \
         [list xinput_3 xinput_7 14 $In $In] \
-        [list xload_3 xload_6 5 $Ld $Ld] \
+        [list xload_3 xload_6 6 $Ld $Ld] \
         [list xinput_4 xinput_8 14 $In $In] \
         [list xinputdummy_2 xinputdummy_4 2 {VSS VSS VSS} {VSS VSS VSS}] \
     ]
@@ -302,7 +304,7 @@ proc molrodamp_input::draw {x y} {
     puts "molrodamp_input: degeneration row"
     set rgx [expr {10 * 6.21 + 5.73 + 2 * 0.48 + 0.17}]
     place xdegeneration sky130_fd_pr__res_high_po_5p73 [expr {$xc - $rgx / 2.0}] $yRes \
-        l 2.9 nx 11 guard 1
+        l $degl nx 11 guard 1
     set ryc [expr {$yRes + 4.095}]
     set rx {}
     for {set k 0} {$k < 11} {incr k} {lappend rx [expr {$xc + ($k - 5) * 6.21}]}
@@ -420,7 +422,7 @@ proc molrodamp_input::draw {x y} {
     # Join the units' bottom ends to the VSS strap
     set vssr [expr {$xinr - 0.5}]
     rect metal2 0.0 0.0 $vssr 6.5
-    rect metal2 [expr {$rleft - 0.3}] 6.4 [expr {$rleft + $rgx + 0.3}] 10.8
+    rect metal2 [expr {$rleft - 0.3}] 6.4 [expr {$rleft + $rgx + 0.3}] [expr {$ryc - 1.295}]
     foreach xk $rx {
         via [expr {$xk - 2.6}] [expr {$ryc - 3.245}] [expr {$xk + 2.6}] [expr {$ryc - 1.645}]
     }
