@@ -21,7 +21,7 @@ xinput_8 s1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=0.25 nf=14 ad=10.15 as=11.
 * x load
 * diode of the input's kind and length, 1.7 mA at 9.4 uA/um (gm 22 mS)
 * Widen the load with the input's gm and cut its degeneration to match, which holds A1 and the level of x.
-* Degenerate the load by 19 ohm, because an undegenerated diode swings by a third of its current
+* Degenerate the load by 20 ohm, because an undegenerated diode swings by a third of its current
 * and its square law then makes 10 MHz products that raise IM3. A1 is then about 4.2.
 xload_1 x x ls VSS sky130_fd_pr__nfet_01v8 w=30 l=0.25 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 xload_2 x x ls VSS sky130_fd_pr__nfet_01v8 w=30 l=0.25 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
@@ -29,7 +29,7 @@ xload_3 x x ls VSS sky130_fd_pr__nfet_01v8 w=30 l=0.25 nf=6 ad=4.35 as=5.8 pd=31
 xload_4 x x ls VSS sky130_fd_pr__nfet_01v8 w=30 l=0.25 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 xload_5 x x ls VSS sky130_fd_pr__nfet_01v8 w=30 l=0.25 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 xload_6 x x ls VSS sky130_fd_pr__nfet_01v8 w=30 l=0.25 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-* Degenerate with ten res_high_po units of 190 ohm in parallel, each the replica's own unit.
+* Degenerate with ten res_high_po units of 200 ohm in parallel, each the replica's own unit.
 * Where the res and cap corners move together, their res corner raises A1 as a high MIM lowers Cant/Cf.
 xloaddeg1 ls VSS VSS sky130_fd_pr__res_high_po_5p73 l=2.2
 xloaddeg2 ls VSS VSS sky130_fd_pr__res_high_po_5p73 l=2.2
@@ -78,7 +78,7 @@ xreplica_1 r r rs VSS sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd
 xreplica_2 r r rs VSS sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xreplica_3 r r rs VSS sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xreplica_4 r r rs VSS sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* one degeneration unit, ten times the load's 19 ohm, in the middle of the load's units
+* one degeneration unit, ten times the load's 20 ohm, in the middle of the load's units
 xreplicadeg rs VSS VSS sky130_fd_pr__res_high_po_5p73 l=2.2
 
 * VREF filter

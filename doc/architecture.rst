@@ -6,9 +6,9 @@ This page describes the amplifier as it is built. It follows the project's first
 Loop
 ----
 
-The antenna drives RFIN directly. The input stage is a cascoded common-source nfet_01v8 (w=560, l=0.25) at 3.6 mA and about 6.5 uA/um, in moderate inversion, with its drain held at about 0.41 V by the cascode. It drives node x, which is loaded by a diode-connected nfet of the same kind and length (w=150, 1.4 mA) with 24 ohm of source degeneration, so the first stage has a flat gain A1 of about 4.2 with its pole near 1.2 GHz. The degeneration is ten res_high_po units of 237 ohm in parallel. A pfet current source of 98 cascoded units feeds the input and the load.
+The antenna drives RFIN directly. The input stage is a cascoded common-source nfet_01v8 (w=560, l=0.25) at 4.9 mA and about 8.7 uA/um, in moderate inversion, with its drain held at about 0.41 V by the cascode. It drives node x, which is loaded by a diode-connected nfet of the same kind and length (w=180, 1.7 mA) with 20 ohm of source degeneration, so the first stage has a flat gain A1 of about 4.2 with its pole near 1.1 GHz at tt. The degeneration is ten res_high_po units of 200 ohm in parallel. A pfet current source of 98 cascoded units of 67 uA feeds the input and the load.
 
-The second stage is a pfet_01v8_lvt differential pair (w=900, l=0.5 each, wells on the tail) with an nfet_01v8 mirror load and a 2.7 mA tail at 0.75 uA/um. One input is x. The other, VREF, comes from a tenth-size replica of the degenerated load with one degeneration unit, fed from the same pfet units, filtered by 7.9 kohm and held by a 10 pF MOS capacitor. AOUT, the second stage's output, is the only node that integrates in the band, and the second stage's gain at 207 MHz is about 5 at tt.
+The second stage is a pfet_01v8_lvt differential pair (w=900, l=0.5 each, wells on the tail) with an nfet_01v8 mirror load and a 2.7 mA tail at 0.75 uA/um. One input is x. The other, VREF, comes from a replica of one degeneration unit's share of the load (four fingers and one unit), fed from three of the same pfet units, filtered by 7.9 kohm and held by a 10 pF MOS capacitor. AOUT, the second stage's output, is the only node that integrates in the band, and the second stage's gain at 207 MHz is about 5 at tt.
 
 Cf (a 10 x 9.5 um MIM, about 0.2 pF) and Rf (sixteen res_high_po segments, 300 kohm) return from FB to RFIN, and FB is AOUT at the top level. Rz (200 ohm) feeds OUT and the 1 pF ADC. A 0.4 uA pull-up into RFIN sets AOUT about 0.14 V below the input's Vgs.
 
@@ -28,7 +28,7 @@ molrodamp_bias takes 0.1 mA at IREF into a wide-swing nfet mirror and makes four
 ========  ====================================================================
 line      what it biases
 ========  ====================================================================
-VBP       pfet source units (w=5, l=0.5, 50 uA) of the input stage and replica
+VBP       pfet source units (w=5, l=0.5, 67 uA) of the input stage and replica
 VBPC      their cascodes (w=5, l=0.15), set from a triode replica of the units
 VBT       the second stage's tail (pfet_01v8, l=0.5) at 0.75 uA/um, low Vdsat
 VBNC      the input stage's cascode, from a replica of the input and cascode
@@ -40,12 +40,13 @@ Departures from the first plan
 ========================================  ======================================================================
 plan                                      as built, and why
 ========================================  ======================================================================
-x load of like devices, A1 of 3 to 4      Like devices with 24 ohm of degeneration, A1 of about 4.2. The
+x load of like devices, A1 of 3 to 4      Like devices with 20 ohm of degeneration, A1 of about 4.2. The
                                           undegenerated diode swung by a third of its current and its square
                                           law gave 10 MHz products that raised IM3 to -49 dBc. A1 now follows
                                           the resistor corner in part, which widens the spread of \|L\|.
-pole at x above 1.5 GHz                   About 1.2 GHz, set by the pair's gate capacitance. The loop phase at
-                                          207 MHz stays between -73 and -79 degrees.
+pole at x above 1.5 GHz                   About 1.1 GHz at tt and 1.0 GHz at slow on the extracted core, set by
+                                          the pair's gate capacitance and the wiring. The loop phase at 207 MHz
+                                          stays between -77 and -83 degrees.
 tail of 2.5 to 3 mA, cascoded sources     2.7 mA tail at 0.75 uA/um without a cascode, on its own line VBT. At
                                           slow_cold the pair's source sits about 0.22 V below VDD, which leaves
                                           room for one low-Vdsat device only.
@@ -59,13 +60,15 @@ Rf bias sink, output near 0.9 V           A 0.4 uA pull-up, output near 0.65 V. 
                                           resistance and the loop gain.
 VBF bias line                             Removed with the sink.
 Cf of about 0.3 pF                        About 0.2 pF (10 x 9.5 um), sized from the loop's complex T.
-input device gm about 55 mS at slow       53 mS at tt, at 3.6 mA, to keep the power near 15 mW.
+input device gm about 55 mS at slow       63 mS at tt and 58 mS at slow, at 4.9 mA. The first cut ran 3.6 mA
+                                          (53 mS at tt) to keep the power near 15 mW, and its noise at slow
+                                          missed the stretch row by 1.9 nV/rtHz.
 input array at l=0.15                     The input, the x load and the replica at l=0.25. At l=0.15 the
                                           input's and the load's output conductance at ff was two to three
                                           times that at ss, which carried A1 and the gain 18 % over process,
                                           and a crossing of ff with res and cap high gave 7.96 V/V.
 input drain near 0.26 V                   0.41 V, set by the VBNC replica, for the same reason.
-degeneration of the first cut             Ten res_high_po_5p73 units of 237 ohm in parallel for the load and
+degeneration of the first cut             Ten res_high_po_5p73 units of 200 ohm in parallel for the load and
 (res_generic_po, 24 ohm)                  one for the replica. The first cut's resistor was shorter than the
                                           generator draws, had no contact term in its model and an 8.5 %
                                           mismatch sigma. A res_high_po unit follows the res corner. Where the
@@ -76,9 +79,10 @@ Cf sized at tt on the schematic           10 x 9.5 um, trimmed once on the extra
                                           lowered the gain by about 5 %.
 Rf Cf corner below 2 MHz                  About 2.7 MHz at tt with the smaller Cf, and 3.6 MHz with res and
                                           cap low. The corner only sets how fast the DC level settles.
-current split from the replica ratio      The replica's 3 units of 101 would give 1.5 and 3.4 mA. The
-                                          pair's systematic offset (x 10 to 15 mV below VREF) moves the split
-                                          to about 1.37 and 3.64 mA, the currents the page gives.
+current split from the replica ratio      The replica's 3 units of 101 into four fingers and one unit would give
+                                          1.8 mA to the load of 36 fingers and ten units and 4.7 mA to the input.
+                                          The pair's systematic offset (x 10 to 15 mV below VREF) moves the split
+                                          to about 1.7 and 4.9 mA, the currents the page gives.
 ========================================  ======================================================================
 
 Model
@@ -129,18 +133,18 @@ The second stage's curvature is scaled by the ratio of gm2 to the sweep's slope 
 corner                 im3_model (dBc)  im3_transistor     im3_err      im2_model (dBc)  im2_transistor      im2_err
                                         (dBc)              (dB)                          (dBc)               (dB)
 =====================  ===============  =================  ===========  ===============  ==================  ===========
-tt                     -62.84           -59.60             -3.24        -24.17           -24.35              +0.18
-slow                   -67.02           -60.91             -6.11        -25.09           -25.34              +0.25
-fast                   -58.31           -56.81             -1.50        -22.98           -23.00              +0.02
-slow_cold              -67.86           -62.65             -5.21        -26.15           -26.23              +0.08
-fast_hot               -56.13           -58.41             +2.28        -22.35           -21.97              -0.38
-ff_hot_high            -62.74           -57.99             -4.75        -25.04           -25.53              +0.49
-ss_cold_low            -62.53           -59.28             -3.25        -23.03           -22.87              -0.16
-ff_hot_reslow          -60.08           -60.86             +0.78        -24.02           -23.62              -0.40
-ss_cold_reshigh        -64.71           -60.02             -4.69        -24.01           -24.15              +0.14
+tt                     -63.87           -60.03             -3.84        -25.02           -25.42              +0.40
+slow                   -69.10           -60.80             -8.30        -25.99           -26.48              +0.49
+fast                   -59.18           -57.71             -1.47        -23.77           -24.00              +0.23
+slow_cold              -68.83           -62.33             -6.50        -26.99           -27.25              +0.26
+fast_hot               -57.86           -57.98             +0.12        -23.21           -23.06              -0.15
+ff_hot_high            -64.99           -56.61             -8.38        -25.96           -27.03              +1.07
+ss_cold_low            -63.70           -60.46             -3.24        -23.84           -23.77              -0.07
+ff_hot_reslow          -61.53           -60.47             -1.06        -24.88           -24.70              -0.18
+ss_cold_reshigh        -66.44           -59.76             -6.68        -24.86           -25.19              +0.33
 =====================  ===============  =================  ===========  ===============  ==================  ===========
 
-The table comes from ``signoff sim signoff/molrodamp.toml model --corner CORNER --samples 0`` on the extracted core with the bias block and the test path as schematics. The difference tone agrees within 0.5 dB at every corner. The model's IM3 lies within 3 dB of the transistors' at fast, fast_hot and ff_hot_reslow only, and from 3.2 to 6.1 dB below it at the other six, 3.2 dB at tt and 6.1 dB at slow, so it misses the aim of 3 dB. Its two products also differ, because the model's third-order parts nearly cancel at AOUT. At slow, runs made once outside the bench located the error. A copy of the two-tone deck that also saved x gave x's IM3 within 0.2 dB and 20 degrees of the model's (before the scaling above), so the error arises between x and AOUT. A two-tone drive of IN alone with AOUT shorted gave x's products within 0.6 dB and 6 degrees of the model's, so the first stage is well described. A two-tone drive of x alone showed that the second stage's even-order current at the 410 MHz sum tone is -31.4 dBc of its current, where the DC term gives about -53 dBc. A likely cause is the mirror's pole, which breaks the pair's even-order cancellation at RF, and the model leaves it out. A trial high-pass term of that kind, sized by hand to the 410 MHz figure, brought the model's second harmonics within 5 degrees of the transistors' phase but did not bring its IM3 closer, so it was not kept. The model also leaves out the cross terms between vx and V(AOUT). A DC sweep at slow gave 0.8 mA/V^2 for the change of the stage's slope with V(AOUT).
+The table comes from ``signoff sim signoff/molrodamp.toml model --corner CORNER --samples 0`` on the extracted core with the bias block and the test path as schematics. The difference tone agrees within 0.5 dB at every corner but ff_hot_high, where it is 1.07 dB high. The model's IM3 lies within 3 dB of the transistors' at fast, fast_hot and ff_hot_reslow only, and from 3.2 to 8.4 dB below it at the other six, 3.8 dB at tt and 8.3 dB at slow, so it misses the aim of 3 dB. Its two products also differ, because the model's third-order parts nearly cancel at AOUT. At slow, runs made once outside the bench, before the first stage's current was raised to 6.6 mA, located the error. A copy of the two-tone deck that also saved x gave x's IM3 within 0.2 dB and 20 degrees of the model's (before the scaling above), so the error arises between x and AOUT. A two-tone drive of IN alone with AOUT shorted gave x's products within 0.6 dB and 6 degrees of the model's, so the first stage is well described. A two-tone drive of x alone showed that the second stage's even-order current at the 410 MHz sum tone is -31.4 dBc of its current, where the DC term gives about -53 dBc. A likely cause is the mirror's pole, which breaks the pair's even-order cancellation at RF, and the model leaves it out. A trial high-pass term of that kind, sized by hand to the 410 MHz figure, brought the model's second harmonics within 5 degrees of the transistors' phase but did not bring its IM3 closer, so it was not kept. The model also leaves out the cross terms between vx and V(AOUT). A DC sweep at slow gave 0.8 mA/V^2 for the change of the stage's slope with V(AOUT).
 
 Layout
 ------
@@ -154,7 +158,7 @@ group               contents and arrangement
 ==================  ==============================================================================
 input array         The input, the x load and the replica as one common-centroid pair of rows of
 (left)              5 um fingers at l=0.25, with two dummy fingers at each row end. The input is
-                    eight parts of 14 fingers, the load six of 5 and the replica three of 1, so that
+                    eight parts of 14 fingers, the load six of 6 and the replica four of 1, so that
                     each has half its fingers in each row about the array's centre. The nfet
                     cascode is one row above, the eleven degeneration units one row below with the
                     replica's unit in the middle, and the 101 pfet source units with their
@@ -173,14 +177,16 @@ Inside the groups the wiring uses li, m1 and m2 (m3 and m4 only at Cf). Between 
 =========  ==========  ==============================================
 net        current     narrowest metal
 =========  ==========  ==============================================
-x          5 mA        5.5 um strap, 5 um m3 across the channel
-p1         5 mA        2.3 um m2 band
-s1         3.6 mA      2.3 um m2 band
+x          6.6 mA      5.5 um strap, 5 um m3 across the channel
+p1         6.6 mA      2.3 um m2 band
+s1         4.9 mA      2.3 um m2 band
 t          2.7 mA      two 1.93 um corridors of 1.35 mA each
 AOUT       1.35 mA     1.93 um corridor, 3 um strap and m4 drop
-VDD, VSS   about 8 mA  6.5 um straps in the input array, 5 um in the
+VDD, VSS   10 mA       6.5 um straps in the input array, 5 um in the
                        second stage, a 5 um m2 bridge and a 4 um m3
                        bar between them
 =========  ==========  ==============================================
+
+The p1 and s1 bands carry more than 1 mA for each um of their width since the first stage's current rose to 6.6 mA. Their current enters and leaves through the column stripes along their length, and its density in the bands has not been checked.
 
 Every port is labelled on metal in the top cell, and AOUT and FB are two pins. The extraction is capacitance only, so the rails are ideal in every simulation and supply coupling is not judged.

@@ -201,3 +201,27 @@ Amplifier driven to the rail on entering test mode
 --------------------------------------------------
 
 The plates of Ctest and Cdum that face their switches float in normal mode, and after the supply ramp Cdum's plate sits well above ground. When DUM grounds it, the step couples through 3 pF into RFIN, and OUT runs up to about 1.4 V and stays there until the feedback resistor has carried the charge away. In the mode bench OUT came back within 1 mV of its test-mode level between 1.0 us (ss_cold_low) and 1.7 us (ff_hot_high) after INJ over the nine corners (``signoff sim signoff/molrodamp.toml mode``, one corner a run). The circuit was left as it is, because only the first entry after power-up is slow and the tester waits for test_ready. The settle count of 150 cycles (3 us at 50 MHz) covers it with 1.3 us of margin, and the planted fault tests/faults/short_settle_count.patch (15 cycles) is caught by the row mode_ready.
+
+Noise of the first stage at slow
+--------------------------------
+
+The extracted core gave 17.94 nV/rtHz at slow, against the 16 nV/rtHz stretch row. Summed as powers over each device's generators in the noise run's list (noise_generators.txt), the input device, the x load with its degeneration and the source units made 219 nV^2/Hz (14.8 nV/rtHz) of it. The input's channel noise alone was 130 nV^2/Hz and its flicker noise 20 nV^2/Hz. The input was already close to its best width for its current, because in moderate inversion a wider input gains less transconductance than its gate capacitance adds to the noise gain. The source units sit at their headroom, so their noise current per mA is fixed too. That left the first stage's current as the lever, with the load scaled so that A1 and the level of x stay put.
+
+The source units now carry 67 uA instead of 50 uA, set by the bias block's sink, and the first stage takes 6.6 mA instead of 5.0 mA. The load grew from 30 to 36 fingers and its units shortened from l=2.9 to l=2.2 (about 200 ohm each), so it takes 1.7 mA at the old current density. The replica gained a fourth finger in place of a dummy, so its three units again carry 50 uA a finger. The runs below are ``signoff sim signoff/molrodamp.toml BENCH --corner CORNER --samples 0``. The first four rows are on the schematic core, whose noise at slow is 18.78 nV/rtHz before any change, and the last three on the extracted core. A replica of 4 and a load of 36 are fingers.
+
+====================================================  ==============  ============  =======  ===================  ===========
+change                                                noise at slow   first stage   A1 at    x (mV change)        power at tt
+                                                      (nV/rtHz)       (nV^2/Hz)     slow                          (mW)
+====================================================  ==============  ============  =======  ===================  ===========
+units at 60 uA, nothing else (schematic)              18.17           not summed    4.45     +25 at slow          not run
+units at 67 uA, replica of 4, load of 36 (schematic)  17.64           not summed    4.54     +16 at slow          not run
+the same, units at l=2.4 (schematic)                  17.44           not summed    4.35     +8 at slow           not run
+the same, units at l=2.2 (schematic)                  17.36           not summed    4.27     +4 at slow_cold      not run
+before the change (extracted)                         17.94           219           4.28     0                    14.7
+units at 67 uA and l=2.2 (extracted, built)           16.53           176           4.28     +4 at tt, slow_cold  17.8
+units at 70 uA, bias block only (extracted)           16.38           172           4.31     +9 at slow_cold      18.4
+====================================================  ==============  ============  =======  ===================  ===========
+
+Three failures were met on the way. Raising the units' current alone raised the replica's current density with it, so x rose by 25 mV and A1 by 4 %. The wider load with the old units gave A1 6 % high, until the units were shortened. Units at 70 uA left the source units 48 mV above their Vdsat at slow_cold, against the 50 mV that the headroom rule asks, and took the power to 18.4 mW, so they were not kept. The built change leaves the source units 58 mV above their Vdsat at slow_cold, where they had 88 mV, and 56 mV at ss_cold_low.
+
+The gain fell by about 2 % at every corner although A1 held (9.94 V/V at tt, 8.38 V/V at ff_hot_reslow and 11.25 V/V at ss_cold_reshigh, extracted). The wider load raised the pole at x from 816 to 976 MHz at slow, so the loop's phase at 207 MHz moved about 2 degrees earlier and \|T\| fell. Cf is left as it is. Because the output noise scales with the gain, a Cf trim that restores the gain will raise the noise by about the same 2 %, to about 16.9 nV/rtHz at slow.

@@ -9,7 +9,7 @@ molrodamp is an active-antenna preamplifier for a DAB Band III receiver (174 to 
   EMF --||-- 4 ohm ---- RFIN -----+              FB ====== AOUT   (one net in molrodamp.sp)
        4 pF               |                                  |
                           +--> [cascoded CS nfet] --> x --> [lvt pfet pair, nfet mirror] --> AOUT --Rz--> OUT --> ADC 1 pF
-                          |       3.6 mA              |          2.7 mA tail                          200 ohm
+                          |       4.9 mA              |          2.7 mA tail                          200 ohm
                           |                diode load, res_high_po degeneration (A1 about 4.2)
  TEST --[INJ]-- Ctest 1p -+
   VSS --[DUM]-- Cdum  3p -+      molrodamp_tpath: Ctest, Cdum, switches, drivers
