@@ -121,7 +121,7 @@ kex, tpole, fitted by damped Gauss-Newton so that A matches the transistors' v(A
 tzero       174, 207 and 240 MHz in log magnitude and phase
 ==========  ===================================================================================
 
-cin is taken in the closed loop, not with x and AOUT shorted, because IN couples to x and to the cascode node s1, and in the loop that Miller part adds about 107 fF (8 %) at tt. The excess factor collects what the listed parts leave out, the phase of the input stage through its cascode, the mirror's pole and x's departure from one pole. On the extracted core it comes out as a right-half-plane zero of 97 to 125 ps and a kex of 1.02 to 1.03 over the nine corners, 7 to 9 degrees at 207 MHz. Only the product of gm2 and kex is fixed by the measurements.
+cin is taken in the closed loop, not with x and AOUT shorted, because IN couples to x and to the cascode node s1, and in the loop that Miller part adds about 107 fF (8 %) at tt. The excess factor collects what the listed parts leave out, the phase of the input stage through its cascode, the mirror's pole and x's departure from one pole. On the extracted core it comes out as a right-half-plane zero of 94 to 120 ps and a kex of 1.02 to 1.03 over the nine corners, 7 to 9 degrees at 207 MHz. Only the product of gm2 and kex is fixed by the measurements.
 
 The bench then runs the model in the ac bench's fixture, and Tian's probe between AOUT and FB on both the model and the transistors. It prints err_db (the model's gain at 207 MHz over the transistors', in dB), phase_err_deg (the model's loop phase at 207 MHz less the transistors'), both gains and loop gains, and every parameter, and it fails if the compiled model and the fit's own equations differ by more than 0.01 dB.
 
