@@ -142,7 +142,7 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 |---|---|---|
 | dummy_switch_polarity | the dummy switch's gate wired to the first inverter, so Cdum is grounded in normal mode and floats in test mode | test_ratio |
 | source_sink_half | the bias block's sink for the source units drawn with 5.34 um fingers instead of 10.67 um, which halves the input stage's current and moves the model's gm1 from 63.5 to 37.7 mS at tt | gain_207 (7.75 V/V at ff_hot_reslow) |
-| rz_bypassed | the core's AOUT and FB wired to OUT, so Rz carries no current and the gain rises by about 12 % | gain_207 (12.99 V/V at ss_cold_reshigh) |
+| rz_bypassed | the core's AOUT and FB wired to OUT, so Rz carries no current and the gain rises by about 12 % | gain_207 (12.67 V/V at ss_cold_reshigh) |
 | short_settle_count | the settle count sized for a 5 MHz clock (15 cycles) | mode_ready (-1.0 us at tt) |
 | inj_with_dum | the sequencer goes from idle straight to the settle count, so INJ rises with DUM | logic_bench (188 failed checks) |
 | pair_well_on_vdd | the pair's n-well merged into the tail's VDD well in the layout (signoff/molrodamp_core.toml) | LVS |
