@@ -7,18 +7,19 @@ set group_names {input load source pair mirror tail rz rf bias antenna rest}
 
 # Set the core's rules
 #
-# A MOS joins the first group whose rule its nets meet: a terminal (drain, gate, source
-# or any) on a net. A resistor joins the group of a MOS whose source it feeds, so each
-# stage's degeneration counts with its devices.
+# A MOS joins the first group whose rule its nets meet, a gate or a channel terminal on a net.
+# Take drain and source alike, because an extraction may write them either way round.
+# A resistor joins the group of a MOS whose channel it feeds, so each stage's degeneration
+# counts with its devices.
 set core_rules {
     input  {gate in}
-    load   {gate x drain x}
-    source {any p1}
-    pair   {gate x source t}
-    pair   {gate vref source t}
+    load   {gate x channel x}
+    source {channel p1}
+    pair   {gate x channel t}
+    pair   {gate vref channel t}
     tail   {gate vbt}
     mirror {gate da}
-    rf     {gate vbp drain in}
+    rf     {gate vbp channel in}
 }
 
 # Name the core and the antenna as the deck instantiates them
@@ -149,10 +150,8 @@ proc rule_holds {nets rule} {
     lassign $nets drain gate source body
     foreach {terminal net} $rule {
         switch -- $terminal {
-            drain {set ok [expr {$drain eq $net}]}
             gate {set ok [expr {$gate eq $net}]}
-            source {set ok [expr {$source eq $net}]}
-            any {set ok [expr {$net in [list $drain $gate $source]}]}
+            channel {set ok [expr {$net in [list $drain $source]}]}
             default {error "unknown terminal $terminal in rule \"$rule\""}
         }
         if {!$ok} {
@@ -166,7 +165,7 @@ proc rule_holds {nets rule} {
 proc classify_core {devices} {
     global core_rules
     set groups [dict create]
-    set source_groups [dict create]
+    set channel_groups [dict create]
 
     # Place the MOS devices by their nets
     dict for {name device} $devices {
@@ -181,9 +180,25 @@ proc classify_core {devices} {
             }
         }
         dict set groups $name $group
-        set source [lindex [dict get $device nets] 2]
-        if {$group ne "rest" && $source ni {vdd vss}} {
-            dict set source_groups $source $group
+
+        # Note the group's channel nets, and drop a net that two groups share
+        if {$group eq "rest"} {
+            continue
+        }
+        foreach net [lmap index {0 2} {lindex [dict get $device nets] $index}] {
+            if {$net in {vdd vss}} {
+                continue
+            }
+            if {[dict exists $channel_groups $net] && [dict get $channel_groups $net] ne $group} {
+                dict set channel_groups $net shared
+            } else {
+                dict set channel_groups $net $group
+            }
+        }
+    }
+    dict for {net group} $channel_groups {
+        if {$group eq "shared"} {
+            dict unset channel_groups $net
         }
     }
 
@@ -217,10 +232,10 @@ proc classify_core {devices} {
             set group rz
         } elseif {[dict exists $chain $name]} {
             set group rf
-        } elseif {[dict exists $source_groups $first]} {
-            set group [dict get $source_groups $first]
-        } elseif {[dict exists $source_groups $second]} {
-            set group [dict get $source_groups $second]
+        } elseif {[dict exists $channel_groups $first]} {
+            set group [dict get $channel_groups $first]
+        } elseif {[dict exists $channel_groups $second]} {
+            set group [dict get $channel_groups $second]
         } else {
             set group rest
         }

@@ -63,7 +63,8 @@ set known_generators [list \
 # Check the known answer
 #
 # The load counts its degeneration (2 alone, 3 with it) and the mirror the resistor
-# under its diode (4 alone, 5 with it), and Rf counts its pull-up.
+# under its diode (4 alone, 5 with it), and Rf counts its pull-up. The netlist writes the
+# load and the mirror's diode with drain and source swapped, as Magic's extraction can.
 expect_figures "noise groups known answer" noise_groups.tcl \
     [list [groups_write known.txt $known_generators] $groups_netlist] {
     noise_input_nv 6.000 0.001
