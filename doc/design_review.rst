@@ -111,7 +111,7 @@ The first plan was reviewed before any design work by reviewers who had no part 
 The plan beyond the specification
 ---------------------------------
 
-Once the specification stood on the extracted core, the plan for the work beyond it (lower noise, out-of-band behaviour, power-down and the whole IP drawn) was first written with a band-limit mode, a resistor in series with the antenna that a switch could bypass. A reviewer who had no part in that plan worked it by hand on a three-node loop model fitted to the measured tt figures, and the first case was then run on the extracted core in a scratch copy. The plan was fixed as the table says, and no limit was eased. The review's other findings concern the power-down mode and the redrawn core, which are not built yet, and they are not in this table.
+Once the specification stood on the extracted core, the plan for the work beyond it (lower noise, out-of-band behaviour, power-down and the whole IP drawn) was first written with a band-limit mode, a resistor in series with the antenna that a switch could bypass. A reviewer who had no part in that plan worked it by hand on a three-node loop model fitted to the measured tt figures, and the first case was then run on the extracted core in a scratch copy. The plan was fixed as the table says, and no limit was eased. Two findings concern the power-down mode, which is not built yet, and their lines say so.
 
 .. list-table::
    :header-rows: 1
@@ -129,3 +129,15 @@ Once the specification stood on the extracted core, the plan for the work beyond
      - major
      - Moot without a band-limit mode. A switch on RFIN or IN is to be sized from the input's DC level at ss_cold_low, with its resistance and capacitance in the noise budget.
      - None. The figures are the review's hand calculation and were not run.
+   * - The power-down current row would count the diverted reference. The fixture draws IREF from the node behind the supply source, so in power-down that source still carries 100 uA plus 1.65 uA through the reference's 1 Mohm, against a 1 uA limit.
+     - major
+     - The row is to measure the current into the IP's own VDD pin through a 0 V source in the bench, with the current into IREF printed beside it, and the datasheet is to say that the chip's 0.1 mA keeps flowing unless the chip switches its reference off.
+     - None yet. The power-down mode is not built, so neither the row pd_current nor its bench exists.
+   * - The plan changed the drawn core without redrawing it. Every noise lever and the power-down clamps on AOUT and OUT sit in molrodamp_core, and LVS holds the layout to the schematic, so a netlist change without a redraw fails CI or leaves the rows judging the old core.
+     - major
+     - Each change to the core's netlist is drawn in the same change. The first stage's higher current and wider x load and the second stage's degenerated mirror were each drawn with their netlist change, and Cf's trim with them.
+     - The core's configuration (Magic and KLayout DRC, LVS, pex and core_gain_207) in CI, and every row of the whole amplifier on the extracted core.
+   * - A mode pin outside the sequencer would leave test_ready high during its transient. Switching a wide switch on the input node moves 0.2 to 0.55 pC onto IN, stepping AOUT by 0.66 V or to the rail, and OUT settles within 1 mV only after 0.6 to 0.8 us.
+     - minor
+     - Moot for Rin, since no band-limit mode is built. EN is to go through the sequencer, which drops ready and test_ready before any change and counts the wake time.
+     - None yet. The power-down mode and its enable are not built.
