@@ -23,15 +23,17 @@ proc molrodamp_second_draw {x y} {
     set unitfingers 45
     set columnwidth [expr {$unitfingers * $pitch + 2 * $edge}]
     set mirrorfingers 4
-    set mirrorwidth [expr {$mirrorfingers * $pitch + 2 * $edge}]
-    set mirrorheight [expr {$nfetdiff + 5.0 + $nfettop}]
+    set mirrorpitch 0.59      ;# l = 0.3 um
+    set mirrorfinger 4.4
+    set mirrorwidth [expr {$mirrorfingers * $mirrorpitch + 2 * $edge}]
+    set mirrorheight [expr {$nfetdiff + $mirrorfinger + $nfettop}]
 
     # Set the floorplan
     set columnsleft 8.0
     set columnsright [expr {$columnsleft + 4 * $columnwidth}]
     set width [expr {$columnsright + 6.0}]
-    set vsstop 5.0
-    set mirrory 4.5
+    set vsstop 5.6
+    set mirrory 5.1
     set daline {11.6 13.1}
     set aoutline {13.5 15.5}
     set vrefline {16.0 16.8}
@@ -149,20 +151,22 @@ proc molrodamp_second_draw {x y} {
     }
 
     puts "molrodamp_second: placing the mirror"
-    # Place the mirror, ABBA on each side of the AOUT strap
-    set mirrorparameters {w 5 l 0.5 nf 4 guard 1 topc 1 botc 0}
-    set mirrornames {xmirrordiode_1 xmirrorout_1 xmirrorout_2 xmirrordiode_2
-                     xmirrordiode_3 xmirrorout_3 xmirrorout_4 xmirrordiode_4}
+    # Place the mirror, ABBA twice on each side of the AOUT strap
+    set mirrorparameters [list w $mirrorfinger l 0.3 nf 4 guard 1 topc 1 botc 0]
+    set mirrornames {}
+    foreach {first second} {1 2 3 4 5 6 7 8} {
+        lappend mirrornames xmirrordiode_$first xmirrorout_$first xmirrorout_$second xmirrordiode_$second
+    }
     set mirrorx {}
-    for {set index 0} {$index < 8} {incr index} {
-        if {$index < 4} {
-            lappend mirrorx [expr {$middle - 2.5 - (4 - $index) * $mirrorwidth}]
+    for {set index 0} {$index < 16} {incr index} {
+        if {$index < 8} {
+            lappend mirrorx [expr {$middle - 2.5 - (8 - $index) * $mirrorwidth}]
         } else {
-            lappend mirrorx [expr {$middle + 2.5 + ($index - 4) * $mirrorwidth}]
+            lappend mirrorx [expr {$middle + 2.5 + ($index - 8) * $mirrorwidth}]
         }
     }
     foreach name $mirrornames llx $mirrorx {
-        apply $place sky130_fd_pr__nfet_01v8 $name $mirrorparameters $llx $mirrory 0 $mirrorwidth $mirrorheight
+        apply $place sky130_fd_pr__nfet_01v8_lvt $name $mirrorparameters $llx $mirrory 0 $mirrorwidth $mirrorheight
     }
 
     puts "molrodamp_second: wiring the tail"
@@ -267,7 +271,7 @@ proc molrodamp_second_draw {x y} {
             [expr {$centre + 0.9}] [expr {[lindex $daline 1] - 0.1}]
     }
     # Fill m1 from the mirror's gate contacts up to the da line, which ties every gate to da
-    apply $paint m1 [expr {$mirrorleft + 1.0}] [expr {$mirrordiff + 5.0 + $nfetgate}] \
+    apply $paint m1 [expr {$mirrorleft + 1.0}] [expr {$mirrordiff + $mirrorfinger + $nfetgate}] \
         [expr {$mirrorright - 1.0}] [lindex $daline 1]
     # Draw the AOUT line and the AOUT strap through the mirror's middle
     apply $paint m2 [expr {$mirrorleft + 0.5}] [lindex $aoutline 0] [expr {$mirrorright - 0.5}] [lindex $aoutline 1]
@@ -282,34 +286,75 @@ proc molrodamp_second_draw {x y} {
     foreach centre [list [expr {$middle - 3.3}] [expr {$middle + 3.3}]] {
         apply $paint via1 [expr {$centre - 0.5}] 2.2 [expr {$centre + 0.5}] 3.8
     }
+    # Set the source lines on m3 over the lower half of the mirror, so below sd
+    set soline [list [expr {$mirrordiff + 0.1}] [expr {$mirrordiff + 0.9}]]
+    set sdline [list [expr {$mirrordiff + 1.25}] [expr {$mirrordiff + 2.05}]]
+    set sourcetop [expr {$mirrordiff + 2.05}]
+    set draintop [expr {$mirrordiff + $mirrorfinger - 0.1}]
+    set drainbottom [expr {$sourcetop + 0.3}]
     # Draw each mirror unit's bars, stubs and ring tie
     foreach name $mirrornames llx $mirrorx {
         set centre [expr {$llx + $mirrorwidth / 2.0}]
         set firststripe [expr {$llx + $edge}]
-        # Join the sources, stripes 1 and 3, straight into the VSS strap
-        foreach stripe {1 3} {
-            apply $stripevia [expr {$firststripe + $stripe * $pitch}] [expr {$mirrordiff + 0.2}] [expr {$mirrordiff + 2.25}]
-        }
-        apply $paint m2 [expr {$firststripe + $pitch - 0.13}] [expr {$vsstop - 1.0}] \
-            [expr {$firststripe + 3 * $pitch + 0.13}] [expr {$mirrordiff + 2.35}]
-        # Join the drains, stripes 0, 2 and 4
+        # Join the sources, the outer stripes 0, 2 and 4, in a bar and drop it on its source line
         foreach stripe {0 2 4} {
-            apply $stripevia [expr {$firststripe + $stripe * $pitch}] [expr {$mirrordiff + 2.75}] [expr {$mirrordiff + 4.8}]
+            apply $stripevia [expr {$firststripe + $stripe * $mirrorpitch}] [expr {$mirrordiff + 0.2}] [expr {$sourcetop - 0.1}]
         }
-        apply $paint m2 [expr {$firststripe - 0.13}] [expr {$mirrordiff + 2.65}] [expr {$firststripe + 4 * $pitch + 0.13}] [expr {$mirrordiff + 4.9}]
+        apply $paint m2 [expr {$firststripe - 0.13}] [expr {$mirrordiff + 0.1}] \
+            [expr {$firststripe + 4 * $mirrorpitch + 0.13}] $sourcetop
+        set line [expr {[string match xmirrordiode* $name] ? $sdline : $soline}]
+        apply $paint via2 [expr {$centre - 0.75}] [expr {[lindex $line 0] + 0.16}] \
+            [expr {$centre + 0.75}] [expr {[lindex $line 1] - 0.16}]
+        # Join the drains, the inner stripes 1 and 3
+        foreach stripe {1 3} {
+            apply $stripevia [expr {$firststripe + $stripe * $mirrorpitch}] [expr {$drainbottom + 0.1}] [expr {$draintop - 0.1}]
+        }
+        apply $paint m2 [expr {$firststripe + $mirrorpitch - 0.13}] $drainbottom \
+            [expr {$firststripe + 3 * $mirrorpitch + 0.13}] $draintop
         # Run the drain up to da (diode units) or AOUT (output units)
         if {[string match xmirrordiode* $name]} {
-            apply $paint m2 [expr {$centre - 0.5}] [expr {$mirrordiff + 2.65}] [expr {$centre + 0.5}] [expr {[lindex $daline 1] - 0.05}]
+            apply $paint m2 [expr {$centre - 0.5}] $drainbottom [expr {$centre + 0.5}] [expr {[lindex $daline 1] - 0.05}]
             apply $paint via1 [expr {$centre - 0.4}] [expr {[lindex $daline 0] + 0.15}] \
                 [expr {$centre + 0.4}] [expr {[lindex $daline 1] - 0.15}]
         } else {
-            apply $paint m2 [expr {$centre - 0.5}] [expr {$mirrordiff + 2.65}] [expr {$centre + 0.5}] [lindex $aoutline 1]
+            apply $paint m2 [expr {$centre - 0.5}] $drainbottom [expr {$centre + 0.5}] [lindex $aoutline 1]
         }
         # Tie the bottom ring to the VSS strap
         set ringy [expr {$mirrordiff - $nfetring}]
         apply $paint mcon [expr {$centre - 1.2}] [expr {$ringy - 0.085}] [expr {$centre + 1.2}] [expr {$ringy + 0.085}]
         apply $paint m1 [expr {$centre - 1.26}] [expr {$ringy - 0.16}] [expr {$centre + 1.26}] [expr {$ringy + 0.16}]
         apply $paint via1 [expr {$centre - 1.2}] [expr {$ringy - 0.13}] [expr {$centre + 1.2}] [expr {$ringy + 0.13}]
+    }
+
+    puts "molrodamp_second: placing the mirror's degeneration"
+    # Place the four units left of the mirror, sd so so sd, with their lower heads under the VSS strap
+    set resistorwidth 26.02
+    set resistorheight 8.22
+    set resistorx 30.0
+    set resistory 4.7
+    apply $place sky130_fd_pr__res_high_po_5p73 xmirrordeg {l 2.4 nx 4 guard 1} \
+        [expr {$resistorx - $resistorwidth / 2.0}] [expr {$resistory - $resistorheight / 2.0}] 0 \
+        $resistorwidth $resistorheight
+    foreach unit {0 1 2 3} net {sd so so sd} {
+        set unitx [expr {$resistorx + ($unit - 1.5) * 6.21}]
+        # Tie the lower head to VSS
+        apply $paint m1 [expr {$unitx - 2.845}] [expr {$resistory - 3.22}] [expr {$unitx + 2.845}] [expr {$resistory - 1.175}]
+        apply $paint via1 [expr {$unitx - 2.5}] [expr {$resistory - 3.05}] [expr {$unitx + 2.5}] [expr {$resistory - 1.35}]
+        # Lift the upper head to its source line
+        set line [expr {$net eq "sd" ? $sdline : $soline}]
+        apply $paint m1 [expr {$unitx - 2.845}] [expr {$resistory + 1.175}] [expr {$unitx + 2.845}] [expr {$resistory + 3.22}]
+        apply $paint m2 [expr {$unitx - 1.0}] [expr {$resistory + 1.3}] [expr {$unitx + 1.0}] [expr {$resistory + 3.1}]
+        apply $paint via1 [expr {$unitx - 0.85}] [expr {$resistory + 1.45}] [expr {$unitx + 0.85}] [expr {$resistory + 2.95}]
+        apply $paint via2 [expr {$unitx - 0.75}] [expr {[lindex $line 0] + 0.16}] \
+            [expr {$unitx + 0.75}] [expr {[lindex $line 1] - 0.16}]
+    }
+    # Tie the lower ring side to the VSS strap
+    apply $paint mcon [expr {$resistorx - 10.0}] [expr {$resistory - 3.93}] [expr {$resistorx + 10.0}] [expr {$resistory - 3.76}]
+    apply $paint m1 [expr {$resistorx - 10.06}] [expr {$resistory - 4.005}] [expr {$resistorx + 10.06}] [expr {$resistory - 3.685}]
+    apply $paint via1 [expr {$resistorx - 10.0}] [expr {$resistory - 3.975}] [expr {$resistorx + 10.0}] [expr {$resistory - 3.715}]
+    # Draw the source lines from the resistors to the mirror's right end
+    foreach line [list $soline $sdline] {
+        apply $paint m3 [expr {$resistorx - 10.5}] [lindex $line 0] [expr {$mirrorright - 0.5}] [lindex $line 1]
     }
 
     puts [format "molrodamp_second: drawn, %.3f x %.3f um" $width $height]
