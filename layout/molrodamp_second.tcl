@@ -286,7 +286,7 @@ proc molrodamp_second_draw {x y} {
     foreach centre [list [expr {$middle - 3.3}] [expr {$middle + 3.3}]] {
         apply $paint via1 [expr {$centre - 0.5}] 2.2 [expr {$centre + 0.5}] 3.8
     }
-    # Set the source lines on m3 over the lower half of the mirror, so below sd
+    # Set the bands where the source bars drop to their m3 lines, so below sd
     set soline [list [expr {$mirrordiff + 0.1}] [expr {$mirrordiff + 0.9}]]
     set sdline [list [expr {$mirrordiff + 1.25}] [expr {$mirrordiff + 2.05}]]
     set sourcetop [expr {$mirrordiff + 2.05}]
@@ -352,9 +352,9 @@ proc molrodamp_second_draw {x y} {
     apply $paint mcon [expr {$resistorx - 10.0}] [expr {$resistory - 3.93}] [expr {$resistorx + 10.0}] [expr {$resistory - 3.76}]
     apply $paint m1 [expr {$resistorx - 10.06}] [expr {$resistory - 4.005}] [expr {$resistorx + 10.06}] [expr {$resistory - 3.685}]
     apply $paint via1 [expr {$resistorx - 10.0}] [expr {$resistory - 3.975}] [expr {$resistorx + 10.0}] [expr {$resistory - 3.715}]
-    # Draw the source lines from the resistors to the mirror's right end
-    foreach line [list $soline $sdline] {
-        apply $paint m3 [expr {$resistorx - 10.5}] [lindex $line 0] [expr {$mirrorright - 0.5}] [lindex $line 1]
+    # Draw the source lines from the resistors to the mirror's right end, 1.5 um wide for 1.3 mA
+    foreach low [list [expr {$mirrordiff - 0.6}] [expr {$mirrordiff + 1.25}]] {
+        apply $paint m3 [expr {$resistorx - 10.5}] $low [expr {$mirrorright - 0.5}] [expr {$low + 1.5}]
     }
 
     puts [format "molrodamp_second: drawn, %.3f x %.3f um" $width $height]
