@@ -110,36 +110,37 @@ xpairref_3 AOUT vref t t sky130_fd_pr__pfet_01v8_lvt w=225 l=0.5 nf=45 ad=33.35 
 xpairref_4 AOUT vref t t sky130_fd_pr__pfet_01v8_lvt w=225 l=0.5 nf=45 ad=33.35 as=33.35 pd=243.34 ps=243.34
 
 * nfet mirror load
-* lvt at 9 uA/um keeps da near its old level with the degeneration below it, and its Vdsat of
-* 0.12 to 0.15 V keeps the output unit saturated at the bottom of AOUT's swing
-* Keep l at 0.3, because at 0.25 the generator alternates the gate contacts top and bottom, and
-* at 0.35 the degeneration lifts AOUT's output resistance by more than 5 %.
+* lvt at 10 uA/um keeps da at or below its old level with the degeneration under it, and its
+* Vdsat of 0.12 to 0.15 V keeps the output unit saturated at the bottom of AOUT's swing
+* Keep l short, because the degeneration multiplies the output unit's ro and AOUT's output resistance
+* must stay within 5 %. At 0.25 the generator alternates the gate contacts top and bottom, so l is 0.3.
 * Put the drains on the inner stripes, which keeps the output side's junctions off AOUT.
 * eight units of 4 fingers a side, ABBA twice on each side of the AOUT strap
-xmirrordiode_1 da da sd VSS sky130_fd_pr__nfet_01v8_lvt w=17.6 l=0.3 nf=4 ad=2.552 as=3.828 pd=18.76 ps=28.14
-xmirrordiode_2 da da sd VSS sky130_fd_pr__nfet_01v8_lvt w=17.6 l=0.3 nf=4 ad=2.552 as=3.828 pd=18.76 ps=28.14
-xmirrordiode_3 da da sd VSS sky130_fd_pr__nfet_01v8_lvt w=17.6 l=0.3 nf=4 ad=2.552 as=3.828 pd=18.76 ps=28.14
-xmirrordiode_4 da da sd VSS sky130_fd_pr__nfet_01v8_lvt w=17.6 l=0.3 nf=4 ad=2.552 as=3.828 pd=18.76 ps=28.14
-xmirrordiode_5 da da sd VSS sky130_fd_pr__nfet_01v8_lvt w=17.6 l=0.3 nf=4 ad=2.552 as=3.828 pd=18.76 ps=28.14
-xmirrordiode_6 da da sd VSS sky130_fd_pr__nfet_01v8_lvt w=17.6 l=0.3 nf=4 ad=2.552 as=3.828 pd=18.76 ps=28.14
-xmirrordiode_7 da da sd VSS sky130_fd_pr__nfet_01v8_lvt w=17.6 l=0.3 nf=4 ad=2.552 as=3.828 pd=18.76 ps=28.14
-xmirrordiode_8 da da sd VSS sky130_fd_pr__nfet_01v8_lvt w=17.6 l=0.3 nf=4 ad=2.552 as=3.828 pd=18.76 ps=28.14
-xmirrorout_1 AOUT da so VSS sky130_fd_pr__nfet_01v8_lvt w=17.6 l=0.3 nf=4 ad=2.552 as=3.828 pd=18.76 ps=28.14
-xmirrorout_2 AOUT da so VSS sky130_fd_pr__nfet_01v8_lvt w=17.6 l=0.3 nf=4 ad=2.552 as=3.828 pd=18.76 ps=28.14
-xmirrorout_3 AOUT da so VSS sky130_fd_pr__nfet_01v8_lvt w=17.6 l=0.3 nf=4 ad=2.552 as=3.828 pd=18.76 ps=28.14
-xmirrorout_4 AOUT da so VSS sky130_fd_pr__nfet_01v8_lvt w=17.6 l=0.3 nf=4 ad=2.552 as=3.828 pd=18.76 ps=28.14
-xmirrorout_5 AOUT da so VSS sky130_fd_pr__nfet_01v8_lvt w=17.6 l=0.3 nf=4 ad=2.552 as=3.828 pd=18.76 ps=28.14
-xmirrorout_6 AOUT da so VSS sky130_fd_pr__nfet_01v8_lvt w=17.6 l=0.3 nf=4 ad=2.552 as=3.828 pd=18.76 ps=28.14
-xmirrorout_7 AOUT da so VSS sky130_fd_pr__nfet_01v8_lvt w=17.6 l=0.3 nf=4 ad=2.552 as=3.828 pd=18.76 ps=28.14
-xmirrorout_8 AOUT da so VSS sky130_fd_pr__nfet_01v8_lvt w=17.6 l=0.3 nf=4 ad=2.552 as=3.828 pd=18.76 ps=28.14
-* Degenerate each side by two res_high_po units of 202 ohm in parallel, which takes the mirror's
-* noise with its own from 59 to 20 nV^2/Hz at slow. More resistance lifts AOUT's output resistance
-* beyond 5 % and takes the output unit's headroom.
+xmirrordiode_1 da da sd VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmirrordiode_2 da da sd VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmirrordiode_3 da da sd VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmirrordiode_4 da da sd VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmirrordiode_5 da da sd VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmirrordiode_6 da da sd VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmirrordiode_7 da da sd VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmirrordiode_8 da da sd VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmirrorout_1 AOUT da so VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmirrorout_2 AOUT da so VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmirrorout_3 AOUT da so VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmirrorout_4 AOUT da so VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmirrorout_5 AOUT da so VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmirrorout_6 AOUT da so VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmirrorout_7 AOUT da so VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmirrorout_8 AOUT da so VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* Degenerate each side by two res_high_po units of 163 ohm in parallel, which takes the mirror's
+* noise with the units' own from 59 to 23 nV^2/Hz at slow.
+* Keep the units short, because longer ones take the output unit's headroom where AOUT sits lowest.
+* Two units of 202 ohm a side gave IM3 of -53 dBc at ff_hot_high.
 * four equal units in one row, ABBA
-xmirrordegdiode_1 sd VSS VSS sky130_fd_pr__res_high_po_5p73 l=2.4
-xmirrordegdiode_2 sd VSS VSS sky130_fd_pr__res_high_po_5p73 l=2.4
-xmirrordegout_1 so VSS VSS sky130_fd_pr__res_high_po_5p73 l=2.4
-xmirrordegout_2 so VSS VSS sky130_fd_pr__res_high_po_5p73 l=2.4
+xmirrordegdiode_1 sd VSS VSS sky130_fd_pr__res_high_po_5p73 l=1.7
+xmirrordegdiode_2 sd VSS VSS sky130_fd_pr__res_high_po_5p73 l=1.7
+xmirrordegout_1 so VSS VSS sky130_fd_pr__res_high_po_5p73 l=1.7
+xmirrordegout_2 so VSS VSS sky130_fd_pr__res_high_po_5p73 l=1.7
 
 * feedback
 * Cf of 0.22 pF sets the gain against the 4 pF antenna through the loop's complex T

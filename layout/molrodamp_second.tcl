@@ -24,7 +24,7 @@ proc molrodamp_second_draw {x y} {
     set columnwidth [expr {$unitfingers * $pitch + 2 * $edge}]
     set mirrorfingers 4
     set mirrorpitch 0.59      ;# l = 0.3 um
-    set mirrorfinger 4.4
+    set mirrorfinger 4.0
     set mirrorwidth [expr {$mirrorfingers * $mirrorpitch + 2 * $edge}]
     set mirrorheight [expr {$nfetdiff + $mirrorfinger + $nfettop}]
 
@@ -32,8 +32,8 @@ proc molrodamp_second_draw {x y} {
     set columnsleft 8.0
     set columnsright [expr {$columnsleft + 4 * $columnwidth}]
     set width [expr {$columnsright + 6.0}]
-    set vsstop 5.6
-    set mirrory 5.1
+    set vsstop 6.0
+    set mirrory 5.5
     set daline {11.6 13.1}
     set aoutline {13.5 15.5}
     set vrefline {16.0 16.8}
@@ -328,30 +328,40 @@ proc molrodamp_second_draw {x y} {
 
     puts "molrodamp_second: placing the mirror's degeneration"
     # Place the four units left of the mirror, sd so so sd, with their lower heads under the VSS strap
+    # Set the generator's geometry about the cell's centre, read from its drawing.
+    set resistorlength 1.7
     set resistorwidth 26.02
-    set resistorheight 8.22
+    set resistorheight [expr {$resistorlength + 5.82}]
+    set headinner [expr {$resistorlength / 2.0 - 0.025}]
+    set headouter [expr {$resistorlength / 2.0 + 2.02}]
+    set ringcentre [expr {$resistorlength / 2.0 + 2.645}]
     set resistorx 30.0
-    set resistory 4.7
-    apply $place sky130_fd_pr__res_high_po_5p73 xmirrordeg {l 2.4 nx 4 guard 1} \
+    set resistory 5.1
+    apply $place sky130_fd_pr__res_high_po_5p73 xmirrordeg [list l $resistorlength nx 4 guard 1] \
         [expr {$resistorx - $resistorwidth / 2.0}] [expr {$resistory - $resistorheight / 2.0}] 0 \
         $resistorwidth $resistorheight
+    set stublow [expr {$vsstop + 0.35}]
+    set stubhigh [expr {[lindex $sdline 1] - 0.09}]
     foreach unit {0 1 2 3} net {sd so so sd} {
         set unitx [expr {$resistorx + ($unit - 1.5) * 6.21}]
         # Tie the lower head to VSS
-        apply $paint m1 [expr {$unitx - 2.845}] [expr {$resistory - 3.22}] [expr {$unitx + 2.845}] [expr {$resistory - 1.175}]
-        apply $paint via1 [expr {$unitx - 2.5}] [expr {$resistory - 3.05}] [expr {$unitx + 2.5}] [expr {$resistory - 1.35}]
+        apply $paint m1 [expr {$unitx - 2.845}] [expr {$resistory - $headouter}] [expr {$unitx + 2.845}] [expr {$resistory - $headinner}]
+        apply $paint via1 [expr {$unitx - 2.5}] [expr {$resistory - $headouter + 0.15}] \
+            [expr {$unitx + 2.5}] [expr {$resistory - $headinner - 0.15}]
         # Lift the upper head to its source line
         set line [expr {$net eq "sd" ? $sdline : $soline}]
-        apply $paint m1 [expr {$unitx - 2.845}] [expr {$resistory + 1.175}] [expr {$unitx + 2.845}] [expr {$resistory + 3.22}]
-        apply $paint m2 [expr {$unitx - 1.0}] [expr {$resistory + 1.3}] [expr {$unitx + 1.0}] [expr {$resistory + 3.1}]
-        apply $paint via1 [expr {$unitx - 0.85}] [expr {$resistory + 1.45}] [expr {$unitx + 0.85}] [expr {$resistory + 2.95}]
+        apply $paint m1 [expr {$unitx - 2.845}] [expr {$resistory + $headinner}] [expr {$unitx + 2.845}] [expr {$resistory + $headouter}]
+        apply $paint m2 [expr {$unitx - 1.0}] $stublow [expr {$unitx + 1.0}] $stubhigh
+        apply $paint via1 [expr {$unitx - 0.85}] [expr {$stublow + 0.1}] \
+            [expr {$unitx + 0.85}] [expr {$resistory + $headouter - 0.15}]
         apply $paint via2 [expr {$unitx - 0.75}] [expr {[lindex $line 0] + 0.16}] \
             [expr {$unitx + 0.75}] [expr {[lindex $line 1] - 0.16}]
     }
     # Tie the lower ring side to the VSS strap
-    apply $paint mcon [expr {$resistorx - 10.0}] [expr {$resistory - 3.93}] [expr {$resistorx + 10.0}] [expr {$resistory - 3.76}]
-    apply $paint m1 [expr {$resistorx - 10.06}] [expr {$resistory - 4.005}] [expr {$resistorx + 10.06}] [expr {$resistory - 3.685}]
-    apply $paint via1 [expr {$resistorx - 10.0}] [expr {$resistory - 3.975}] [expr {$resistorx + 10.0}] [expr {$resistory - 3.715}]
+    set ringy [expr {$resistory - $ringcentre}]
+    apply $paint mcon [expr {$resistorx - 10.0}] [expr {$ringy - 0.085}] [expr {$resistorx + 10.0}] [expr {$ringy + 0.085}]
+    apply $paint m1 [expr {$resistorx - 10.06}] [expr {$ringy - 0.16}] [expr {$resistorx + 10.06}] [expr {$ringy + 0.16}]
+    apply $paint via1 [expr {$resistorx - 10.0}] [expr {$ringy - 0.13}] [expr {$resistorx + 10.0}] [expr {$ringy + 0.13}]
     # Draw the source lines from the resistors to the mirror's right end, 1.5 um wide for 1.3 mA
     foreach low [list [expr {$mirrordiff - 0.6}] [expr {$mirrordiff + 1.25}]] {
         apply $paint m3 [expr {$resistorx - 10.5}] $low [expr {$mirrorright - 0.5}] [expr {$low + 1.5}]
