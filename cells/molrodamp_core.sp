@@ -110,37 +110,36 @@ xpairref_3 AOUT vref t t sky130_fd_pr__pfet_01v8_lvt w=225 l=0.5 nf=45 ad=33.35 
 xpairref_4 AOUT vref t t sky130_fd_pr__pfet_01v8_lvt w=225 l=0.5 nf=45 ad=33.35 as=33.35 pd=243.34 ps=243.34
 
 * nfet mirror load
-* lvt at 10 uA/um keeps da at or below its old level with the degeneration under it, and its
-* Vdsat of 0.12 to 0.15 V keeps the output unit saturated at the bottom of AOUT's swing
+* 12 uA/um at l=0.3 puts Vgs 0.04 to 0.06 V under the old mirror's, which makes room below for the degeneration
 * Keep l short, because the degeneration multiplies the output unit's ro and AOUT's output resistance
 * must stay within 5 %. At 0.25 the generator alternates the gate contacts top and bottom, so l is 0.3.
+* Keep the width at 112 um, because the output unit's junctions and Cgd add to AOUT.
 * Put the drains on the inner stripes, which keeps the output side's junctions off AOUT.
 * eight units of 4 fingers a side, ABBA twice on each side of the AOUT strap
-xmirrordiode_1 da da sd VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xmirrordiode_2 da da sd VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xmirrordiode_3 da da sd VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xmirrordiode_4 da da sd VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xmirrordiode_5 da da sd VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xmirrordiode_6 da da sd VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xmirrordiode_7 da da sd VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xmirrordiode_8 da da sd VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xmirrorout_1 AOUT da so VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xmirrorout_2 AOUT da so VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xmirrorout_3 AOUT da so VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xmirrorout_4 AOUT da so VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xmirrorout_5 AOUT da so VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xmirrorout_6 AOUT da so VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xmirrorout_7 AOUT da so VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xmirrorout_8 AOUT da so VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-* Degenerate each side by two res_high_po units of 163 ohm in parallel, which takes the mirror's
-* noise with the units' own from 59 to 23 nV^2/Hz at slow.
-* Keep the units short, because longer ones take the output unit's headroom where AOUT sits lowest.
-* Two units of 202 ohm a side gave IM3 of -53 dBc at ff_hot_high.
+xmirrordiode_1 da da sd VSS sky130_fd_pr__nfet_01v8 w=14 l=0.3 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74
+xmirrordiode_2 da da sd VSS sky130_fd_pr__nfet_01v8 w=14 l=0.3 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74
+xmirrordiode_3 da da sd VSS sky130_fd_pr__nfet_01v8 w=14 l=0.3 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74
+xmirrordiode_4 da da sd VSS sky130_fd_pr__nfet_01v8 w=14 l=0.3 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74
+xmirrordiode_5 da da sd VSS sky130_fd_pr__nfet_01v8 w=14 l=0.3 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74
+xmirrordiode_6 da da sd VSS sky130_fd_pr__nfet_01v8 w=14 l=0.3 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74
+xmirrordiode_7 da da sd VSS sky130_fd_pr__nfet_01v8 w=14 l=0.3 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74
+xmirrordiode_8 da da sd VSS sky130_fd_pr__nfet_01v8 w=14 l=0.3 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74
+xmirrorout_1 AOUT da so VSS sky130_fd_pr__nfet_01v8 w=14 l=0.3 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74
+xmirrorout_2 AOUT da so VSS sky130_fd_pr__nfet_01v8 w=14 l=0.3 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74
+xmirrorout_3 AOUT da so VSS sky130_fd_pr__nfet_01v8 w=14 l=0.3 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74
+xmirrorout_4 AOUT da so VSS sky130_fd_pr__nfet_01v8 w=14 l=0.3 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74
+xmirrorout_5 AOUT da so VSS sky130_fd_pr__nfet_01v8 w=14 l=0.3 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74
+xmirrorout_6 AOUT da so VSS sky130_fd_pr__nfet_01v8 w=14 l=0.3 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74
+xmirrorout_7 AOUT da so VSS sky130_fd_pr__nfet_01v8 w=14 l=0.3 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74
+xmirrorout_8 AOUT da so VSS sky130_fd_pr__nfet_01v8 w=14 l=0.3 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74
+* Degenerate each side by two res_high_po units of 101 ohm in parallel, which takes the mirror's
+* noise with the units' own from 59 to 36 nV^2/Hz at slow. Most of each unit is its two heads.
+* Keep the units short, because more drop lifts da into the pair's headroom at the fast, hot corners.
 * four equal units in one row, ABBA
-xmirrordegdiode_1 sd VSS VSS sky130_fd_pr__res_high_po_5p73 l=1.7
-xmirrordegdiode_2 sd VSS VSS sky130_fd_pr__res_high_po_5p73 l=1.7
-xmirrordegout_1 so VSS VSS sky130_fd_pr__res_high_po_5p73 l=1.7
-xmirrordegout_2 so VSS VSS sky130_fd_pr__res_high_po_5p73 l=1.7
+xmirrordegdiode_1 sd VSS VSS sky130_fd_pr__res_high_po_5p73 l=0.6
+xmirrordegdiode_2 sd VSS VSS sky130_fd_pr__res_high_po_5p73 l=0.6
+xmirrordegout_1 so VSS VSS sky130_fd_pr__res_high_po_5p73 l=0.6
+xmirrordegout_2 so VSS VSS sky130_fd_pr__res_high_po_5p73 l=0.6
 
 * feedback
 * Cf of 0.22 pF sets the gain against the 4 pF antenna through the loop's complex T

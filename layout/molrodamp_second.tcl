@@ -24,7 +24,7 @@ proc molrodamp_second_draw {x y} {
     set columnwidth [expr {$unitfingers * $pitch + 2 * $edge}]
     set mirrorfingers 4
     set mirrorpitch 0.59      ;# l = 0.3 um
-    set mirrorfinger 4.0
+    set mirrorfinger 3.5
     set mirrorwidth [expr {$mirrorfingers * $mirrorpitch + 2 * $edge}]
     set mirrorheight [expr {$nfetdiff + $mirrorfinger + $nfettop}]
 
@@ -32,8 +32,9 @@ proc molrodamp_second_draw {x y} {
     set columnsleft 8.0
     set columnsright [expr {$columnsleft + 4 * $columnwidth}]
     set width [expr {$columnsright + 6.0}]
-    set vsstop 6.0
-    set mirrory 5.5
+    # Keep the m1 over the mirror's gates under 3 um tall, so that it is not wide metal
+    set mirrory [expr {9.5 - $mirrorfinger}]
+    set vsstop [expr {$mirrory + 0.5}]
     set daline {11.6 13.1}
     set aoutline {13.5 15.5}
     set vrefline {16.0 16.8}
@@ -166,7 +167,7 @@ proc molrodamp_second_draw {x y} {
         }
     }
     foreach name $mirrornames llx $mirrorx {
-        apply $place sky130_fd_pr__nfet_01v8_lvt $name $mirrorparameters $llx $mirrory 0 $mirrorwidth $mirrorheight
+        apply $place sky130_fd_pr__nfet_01v8 $name $mirrorparameters $llx $mirrory 0 $mirrorwidth $mirrorheight
     }
 
     puts "molrodamp_second: wiring the tail"
@@ -329,14 +330,14 @@ proc molrodamp_second_draw {x y} {
     puts "molrodamp_second: placing the mirror's degeneration"
     # Place the four units left of the mirror, sd so so sd, with their lower heads under the VSS strap
     # Set the generator's geometry about the cell's centre, read from its drawing.
-    set resistorlength 1.7
+    set resistorlength 0.6
     set resistorwidth 26.02
     set resistorheight [expr {$resistorlength + 5.82}]
     set headinner [expr {$resistorlength / 2.0 - 0.025}]
     set headouter [expr {$resistorlength / 2.0 + 2.02}]
     set ringcentre [expr {$resistorlength / 2.0 + 2.645}]
     set resistorx 30.0
-    set resistory 5.1
+    set resistory [expr {$vsstop - 0.9}]
     apply $place sky130_fd_pr__res_high_po_5p73 xmirrordeg [list l $resistorlength nx 4 guard 1] \
         [expr {$resistorx - $resistorwidth / 2.0}] [expr {$resistory - $resistorheight / 2.0}] 0 \
         $resistorwidth $resistorheight
