@@ -8,7 +8,7 @@ Loop
 
 The antenna drives RFIN directly. The input stage is a cascoded common-source nfet_01v8 (w=560, l=0.25) at 3.6 mA and about 6.5 uA/um, in moderate inversion, with its drain held at about 0.41 V by the cascode. It drives node x, which is loaded by a diode-connected nfet of the same kind and length (w=150, 1.4 mA) with 24 ohm of source degeneration, so the first stage has a flat gain A1 of about 4.2 with its pole near 1.2 GHz. The degeneration is ten res_high_po units of 237 ohm in parallel. A pfet current source of 98 cascoded units feeds the input and the load.
 
-The second stage is a pfet_01v8_lvt differential pair (w=900, l=0.5 each, wells on the tail) with an nfet_01v8 mirror load and a 2.7 mA tail at 0.75 uA/um. One input is x. The other, VREF, comes from a tenth-size replica of the degenerated load with one degeneration unit, fed from the same pfet units, filtered by 7.9 kohm and held by a 10 pF MOS capacitor. AOUT, the second stage's output, is the only node that integrates in the band, and the second stage's gain at 207 MHz is about 5 at tt.
+The second stage is a pfet_01v8_lvt differential pair (w=900, l=0.5 each, wells on the tail) with an nfet_01v8 mirror load (w=112, l=0.3 a side) and a 2.7 mA tail at 0.75 uA/um. Each side of the mirror has 50 ohm of res_high_po in its source, which cuts the mirror's noise at AOUT by about 40 %. The drop across it is bounded by the pair's headroom above da at the fast, hot corners and by the output unit's headroom at the bottom of AOUT's swing. One input is x. The other, VREF, comes from a tenth-size replica of the degenerated load with one degeneration unit, fed from the same pfet units, filtered by 7.9 kohm and held by a 10 pF MOS capacitor. AOUT, the second stage's output, is the only node that integrates in the band, and the second stage's gain at 207 MHz is about 5 at tt.
 
 Cf (a 10 x 9.5 um MIM, about 0.2 pF) and Rf (sixteen res_high_po segments, 300 kohm) return from FB to RFIN, and FB is AOUT at the top level. Rz (200 ohm) feeds OUT and the 1 pF ADC. A 0.4 uA pull-up into RFIN sets AOUT about 0.14 V below the input's Vgs.
 
@@ -117,7 +117,7 @@ kex, tpole, fitted by damped Gauss-Newton so that A matches the transistors' v(A
 tzero       174, 207 and 240 MHz in log magnitude and phase
 ==========  ===================================================================================
 
-cin is taken in the closed loop, not with x and AOUT shorted, because IN couples to x and to the cascode node s1, and in the loop that Miller part adds about 107 fF (8 %) at tt. The excess factor collects what the listed parts leave out, the phase of the input stage through its cascode, the mirror's pole and x's departure from one pole. On the extracted core it comes out as a right-half-plane zero of 97 to 125 ps and a kex of 1.02 to 1.03 over the nine corners, 7 to 9 degrees at 207 MHz. Only the product of gm2 and kex is fixed by the measurements.
+cin is taken in the closed loop, not with x and AOUT shorted, because IN couples to x and to the cascode node s1, and in the loop that Miller part adds about 107 fF (8 %) at tt. The excess factor collects what the listed parts leave out, the phase of the input stage through its cascode, the mirror's pole and x's departure from one pole. On the extracted core it comes out as a right-half-plane zero of 100 to 128 ps and a kex of 1.02 to 1.03 over the nine corners, 7 to 10 degrees at 207 MHz. Only the product of gm2 and kex is fixed by the measurements.
 
 The bench then runs the model in the ac bench's fixture, and Tian's probe between AOUT and FB on both the model and the transistors. It prints err_db (the model's gain at 207 MHz over the transistors', in dB), phase_err_deg (the model's loop phase at 207 MHz less the transistors'), both gains and loop gains, and every parameter, and it fails if the compiled model and the fit's own equations differ by more than 0.01 dB.
 
@@ -129,18 +129,18 @@ The second stage's curvature is scaled by the ratio of gm2 to the sweep's slope 
 corner                 im3_model (dBc)  im3_transistor     im3_err      im2_model (dBc)  im2_transistor      im2_err
                                         (dBc)              (dB)                          (dBc)               (dB)
 =====================  ===============  =================  ===========  ===============  ==================  ===========
-tt                     -62.84           -59.60             -3.24        -24.17           -24.35              +0.18
-slow                   -67.02           -60.91             -6.11        -25.09           -25.34              +0.25
-fast                   -58.31           -56.81             -1.50        -22.98           -23.00              +0.02
-slow_cold              -67.86           -62.65             -5.21        -26.15           -26.23              +0.08
-fast_hot               -56.13           -58.41             +2.28        -22.35           -21.97              -0.38
-ff_hot_high            -62.74           -57.99             -4.75        -25.04           -25.53              +0.49
-ss_cold_low            -62.53           -59.28             -3.25        -23.03           -22.87              -0.16
-ff_hot_reslow          -60.08           -60.86             +0.78        -24.02           -23.62              -0.40
-ss_cold_reshigh        -64.71           -60.02             -4.69        -24.01           -24.15              +0.14
+tt                     -62.44           -60.37             -2.07        -23.96           -23.77              -0.19
+slow                   -65.83           -64.04             -1.79        -24.89           -24.70              -0.19
+fast                   -58.01           -56.60             -1.41        -22.78           -22.50              -0.28
+slow_cold              -68.55           -64.73             -3.82        -25.86           -25.60              -0.26
+fast_hot               -56.08           -62.61             +6.53        -22.33           -21.57              -0.76
+ff_hot_high            -60.46           -57.27             -3.19        -25.34           -25.32              -0.02
+ss_cold_low            -61.80           -58.75             -3.05        -22.82           -22.44              -0.38
+ff_hot_reslow          -59.85           -65.46             +5.61        -23.99           -23.23              -0.76
+ss_cold_reshigh        -64.24           -62.02             -2.22        -23.72           -23.49              -0.23
 =====================  ===============  =================  ===========  ===============  ==================  ===========
 
-The table comes from ``signoff sim signoff/molrodamp.toml model --corner CORNER --samples 0`` on the extracted core with the bias block and the test path as schematics. The difference tone agrees within 0.5 dB at every corner. The model's IM3 lies within 3 dB of the transistors' at fast, fast_hot and ff_hot_reslow only, and from 3.2 to 6.1 dB below it at the other six, 3.2 dB at tt and 6.1 dB at slow, so it misses the aim of 3 dB. Its two products also differ, because the model's third-order parts nearly cancel at AOUT. At slow, runs made once outside the bench located the error. A copy of the two-tone deck that also saved x gave x's IM3 within 0.2 dB and 20 degrees of the model's (before the scaling above), so the error arises between x and AOUT. A two-tone drive of IN alone with AOUT shorted gave x's products within 0.6 dB and 6 degrees of the model's, so the first stage is well described. A two-tone drive of x alone showed that the second stage's even-order current at the 410 MHz sum tone is -31.4 dBc of its current, where the DC term gives about -53 dBc. A likely cause is the mirror's pole, which breaks the pair's even-order cancellation at RF, and the model leaves it out. A trial high-pass term of that kind, sized by hand to the 410 MHz figure, brought the model's second harmonics within 5 degrees of the transistors' phase but did not bring its IM3 closer, so it was not kept. The model also leaves out the cross terms between vx and V(AOUT). A DC sweep at slow gave 0.8 mA/V^2 for the change of the stage's slope with V(AOUT).
+The table comes from ``signoff sim signoff/molrodamp.toml model --corner CORNER --samples 0`` on the extracted core with the bias block and the test path as schematics. The difference tone agrees within 1 dB at every corner. The model's IM3 lies within 3 dB of the transistors' at tt, slow, fast and ss_cold_reshigh, from 3.0 to 3.8 dB below it at slow_cold, ff_hot_high and ss_cold_low, and 5.6 and 6.5 dB above it at ff_hot_reslow and fast_hot, so it misses the aim of 3 dB. Its two products also differ, because the model's third-order parts nearly cancel at AOUT. The runs that follow were made before the mirror was degenerated, when the model's IM3 lay 6.1 dB below the transistors' at slow. At slow, runs made once outside the bench located the error. A copy of the two-tone deck that also saved x gave x's IM3 within 0.2 dB and 20 degrees of the model's (before the scaling above), so the error arises between x and AOUT. A two-tone drive of IN alone with AOUT shorted gave x's products within 0.6 dB and 6 degrees of the model's, so the first stage is well described. A two-tone drive of x alone showed that the second stage's even-order current at the 410 MHz sum tone is -31.4 dBc of its current, where the DC term gives about -53 dBc. A likely cause is the mirror's pole, which breaks the pair's even-order cancellation at RF, and the model leaves it out. A trial high-pass term of that kind, sized by hand to the 410 MHz figure, brought the model's second harmonics within 5 degrees of the transistors' phase but did not bring its IM3 closer, so it was not kept. The model also leaves out the cross terms between vx and V(AOUT). A DC sweep at slow gave 0.8 mA/V^2 for the change of the stage's slope with V(AOUT).
 
 Layout
 ------
@@ -162,13 +162,14 @@ input array         The input, the x load and the replica as one common-centroid
                     a half and three quarters of the row.
 second stage        The tail as eight units of 45 fingers of 10 um in one VDD well, the lvt pair
 (upper right)       as A B B A in two rows of 45-finger units in its own well on the tail node,
-                    3 um from the VDD well, and the mirror ABBA on each side of the AOUT strap.
+                    3 um from the VDD well, and the mirror ABBA twice on each side of the AOUT strap.
+                    The mirror's four degeneration units lie in one row to its left, ABBA.
 passives            Rf's sixteen straight segments with the pull-up, Cf, Rz, the VREF filter and
 (lower right)       its 10 pF MOS capacitor, and the decoupling. Cf and Rz lie right under the
                     pair's output, which drops to them on m4.
 ==================  ==============================================================================
 
-Inside the groups the wiring uses li, m1 and m2 (m3 and m4 only at Cf). Between the groups it runs on m3 and m4 in a 14 um channel and a 14 um gap. IN runs on its own m3 track under the second stage, apart from x, which crosses the channel on m3 at the level of the pair. The rails and the wires that carry DC have at least 1 um of width for each mA.
+Inside the groups the wiring uses li, m1 and m2, with m3 for the mirror's two source lines and m3 and m4 at Cf. Between the groups it runs on m3 and m4 in a 14 um channel and a 14 um gap. IN runs on its own m3 track under the second stage, apart from x, which crosses the channel on m3 at the level of the pair. The rails and the wires that carry DC have at least 1 um of width for each mA.
 
 =========  ==========  ==============================================
 net        current     narrowest metal
@@ -178,6 +179,7 @@ p1         5 mA        2.3 um m2 band
 s1         3.6 mA      2.3 um m2 band
 t          2.7 mA      two 1.93 um corridors of 1.35 mA each
 AOUT       1.35 mA     1.93 um corridor, 3 um strap and m4 drop
+sd, so     1.35 mA     1.5 um m3 lines
 VDD, VSS   about 8 mA  6.5 um straps in the input array, 5 um in the
                        second stage, a 5 um m2 bridge and a 4 um m3
                        bar between them

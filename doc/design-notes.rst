@@ -201,3 +201,55 @@ Amplifier driven to the rail on entering test mode
 --------------------------------------------------
 
 The plates of Ctest and Cdum that face their switches float in normal mode, and after the supply ramp Cdum's plate sits well above ground. When DUM grounds it, the step couples through 3 pF into RFIN, and OUT runs up to about 1.4 V and stays there until the feedback resistor has carried the charge away. In the mode bench OUT came back within 1 mV of its test-mode level between 1.0 us (ss_cold_low) and 1.7 us (ff_hot_high) after INJ over the nine corners (``signoff sim signoff/molrodamp.toml mode``, one corner a run). The circuit was left as it is, because only the first entry after power-up is slow and the tester waits for test_ready. The settle count of 150 cycles (3 us at 50 MHz) covers it with 1.3 us of margin, and the planted fault tests/faults/short_settle_count.patch (15 cycles) is caught by the row mode_ready.
+
+Second stage's noise
+--------------------
+
+At slow the second stage gave 92 nV^2/Hz of the 322 nV^2/Hz at OUT on the extracted core, the mirror 59 of it, the pair 31 and the tail 1.5 (noise_generators.txt of ``signoff sim signoff/molrodamp.toml noise --corner slow --samples 0``). The pair's share is set by gm2, which the loop gain holds, so only the mirror could move. Its noise per mS of gm was 2.4 to 2.9 times the pair's, because it ran at 17 uA/um with 0.24 V of Vdsat. A source resistor R brings its noise current to about 4kT/R once gm R is above 1, so every halving costs twice the drop. That drop comes out of the pair's headroom above da at the fast, hot corners, where the lvt pair's Vsg is only 0.4 V and the tail node sits at 1.2 V, and out of the output unit's headroom at the bottom of AOUT's swing.
+
+The mirror is now 112 um of nfet_01v8 at l=0.3 a side, with two res_high_po units of 101 ohm in parallel in each source. The second stage gives 68 nV^2/Hz at slow (pair 31, mirror 24, its units 12, tail 1.6) and the output noise is 17.29 nV/rtHz, down from 17.94. The 45 nV^2/Hz aim and the 16 nV/rtHz stretch row are missed. gm2, AOUT's output resistance and its capacitance stay within 1.2 %, 1.8 % and 3.7 % of their old values at tt, slow_cold and slow. These were the failures on the way.
+
+=================================================  ==================================================================
+failure                                            cause and fix
+=================================================  ==================================================================
+da 0.22 V higher with 2 x 237 ohm under the old    The drop adds to the mirror's Vgs. At fast_hot the pair's x side
+mirror, gain 7.6 to 8.3 V/V at fast_hot            fell to -0.05 to 0.07 V above its Vdsat (plain ngspice runs of the
+                                                   extracted netlist with signoff's model set and ngbehavior=hsa,
+                                                   nfet_01v8 at l=0.15 to 0.25). The mirror now runs at lower Vgs
+                                                   (l=0.3, 12 uA/um) and the units are 101 ohm.
+AOUT's capacitance 13 % high (200 um mirror)       The output unit's junctions and Cgd sit on AOUT. The drains are on
+                                                   the inner stripes and the mirror is 112 um a side.
+AOUT's output resistance 6 % high (l=0.3,          The degeneration multiplies the output unit's ro. The units are
+2 x 237 ohm)                                       shorter, and l stays at 0.3.
+IM3 of -53 dBc at ff_hot_high (2 x 202 ohm)        AOUT sits lowest there (0.58 V) while the res corner raises the drop,
+                                                   so the output unit left saturation at the bottom of the swing.
+                                                   Shorter units fixed it (-57.3 dBc, against -58.0 before).
+gate contacts top and bottom at l=0.25             The generator alternates them below a 0.59 um pitch, which the
+                                                   mirror's wiring cannot reach. l is 0.3.
+met1.3b at 80 places over the mirror's gates       The m1 that ties the gates to the da line grew to 3.3 um tall and
+                                                   became wide metal. The mirror row moves up with its finger width,
+                                                   which keeps that m1 at 2.7 um.
+source lines of 0.8 um for 1.35 mA                 The m3 lines from the units to the mirror are now 1.5 um wide.
+=================================================  ==================================================================
+
+The attempts below were run on the extracted core of the old mirror with its two devices edited in the merged netlist and the schematic edited to match, so they carry the old mirror's wiring, except the last three, which were drawn (``signoff sim signoff/molrodamp.toml BENCH --corner CORNER --samples 0``). Noise and IM3 are at slow unless the column says otherwise, and the gains are at 207 MHz.
+
+==================================================  ======  =======  ===========  ============  =======================  ======
+mirror a side, degeneration a side                  noise   gm2 tt   IM3 slow,    IM3           gain tt, ff_hot_reslow,  cout
+                                                    (nV)    (mS)     fast_hot     ff_hot_high   ss_cold_reshigh (V/V)    tt (fF)
+==================================================  ======  =======  ===========  ============  =======================  ======
+old, 80 um nfet_01v8 l=0.5, none                    17.94   11.49    -60.9 -58.4  -58.0         10.14 8.53 11.49         578
+200 um lvt l=0.25, 2 x 237 ohm                      16.80   11.27    -65.5 -59.3                10.03 8.34 11.46         651
+100 um lvt l=0.25, 2 x 237 ohm                      16.88   11.11    -59.0 -59.5                10.19 8.45 11.64         566
+140 um lvt l=0.25, 2 x 237 ohm                      16.89   11.20    -62.9 -60.7                10.14 8.43 11.58         594
+141 um lvt l=0.3, 2 x 237 ohm                       17.01   11.22    -60.9 -60.5                10.20 8.51 11.64         591
+141 um lvt l=0.3, 2 x 202 ohm                       16.99   11.30    -63.5 -58.7  -53.2         10.14 8.47 11.56         596
+128 um lvt l=0.3, 2 x 163 ohm                       16.97   11.38    -63.3 -57.2  -57.3         10.05 8.42 11.47         594
+128 um nfet_01v8 l=0.3, 2 x 101 ohm                 17.28   11.41    -64.0 -60.3  -59.3         10.12 8.47 11.50         604
+112 um nfet_01v8 l=0.3, 2 x 101 ohm                 17.31   11.37    -64.0 -62.6  -57.3         10.17 8.49 11.56         592
+drawn, 141 um lvt l=0.3, 2 x 202 ohm                16.96   11.30    -63.6 -58.7  -53.3         10.12 8.46 11.54         604
+drawn, 128 um lvt l=0.3, 2 x 163 ohm                16.94   11.38    -63.4 -57.2  -57.3         10.04 8.41 11.45         601
+drawn, 112 um nfet_01v8 l=0.3, 2 x 101 ohm (built)  17.29   11.37    -64.0 -62.6  -57.3         10.15 8.48 11.54         599
+==================================================  ======  =======  ===========  ============  =======================  ======
+
+The lvt mirror gave 0.35 nV/rtHz less, because its lower threshold leaves room for twice the resistance, and it kept more headroom on the pair's x side at fast_hot (0.24 V against 0.14 V). It was not kept, because the specification names nfet_01v8 for the mirror load.
