@@ -113,8 +113,8 @@ cf, rf      current through the feedback into a shorted IN, at 207 MHz and at 10
 gm2         current into a shorted AOUT over v(x) at 10 MHz
 rout, cout  AOUT's admittance at 207 MHz with IN, x and OUT shorted, less Cf and Rz
 rz, cwire   current into a shorted OUT, and the closed loop's divider from AOUT to OUT
-kex, tpole, fitted by damped Gauss-Newton so that A matches the transistors' v(AOUT)/v(IN) at
-tzero       174, 207 and 240 MHz in log magnitude and phase
+kex, tpole  fitted by damped Gauss-Newton so that A matches the transistors' v(AOUT)/v(IN) at
+and tzero   174, 207 and 240 MHz in log magnitude and phase
 ==========  ===================================================================================
 
 cin is taken in the closed loop, not with x and AOUT shorted, because IN couples to x and to the cascode node s1, and in the loop that Miller part adds about 107 fF (8 %) at tt. The excess factor collects what the listed parts leave out, the phase of the input stage through its cascode, the mirror's pole and x's departure from one pole. On the extracted core it comes out as a right-half-plane zero of 100 to 128 ps and a kex of 1.02 to 1.03 over the nine corners, 7 to 10 degrees at 207 MHz. Only the product of gm2 and kex is fixed by the measurements.
