@@ -147,7 +147,7 @@ xmirrordegout_2 so VSS VSS sky130_fd_pr__res_high_po_5p73 l=0.6
 
 * feedback
 * Cf of 0.22 pF sets the gain against the 4 pF antenna through the loop's complex T
-xcf FB IN sky130_fd_pr__cap_mim_m3_1 w=10 l=9.9
+xcf FB IN sky130_fd_pr__cap_mim_m3_1 w=10 l=9.7
 * Rf as sixteen equal segments, 300 kohm with their heads, sets the DC level with its corner near 2.4 MHz
 xrf1 FB rf1 VSS sky130_fd_pr__res_high_po_0p35 l=19.15
 xrf2 rf1 rf2 VSS sky130_fd_pr__res_high_po_0p35 l=19.15

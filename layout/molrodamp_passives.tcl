@@ -48,7 +48,7 @@ proc molrodamp_passives_draw {x y} {
     apply $place $x $y sky130_fd_pr__pfet_01v8 xpullup $pullup_x $pullup_y \
         {w 0.42 l 7 nf 1 topc 0 botc 1 viagt 100}
     # Mirror Cf so that its bottom-plate via strip lies on the IN side
-    apply $place $x $y sky130_fd_pr__cap_mim_m3_1 xcf $cf_x $cf_y {w 10 l 9.9} 1
+    apply $place $x $y sky130_fd_pr__cap_mim_m3_1 xcf $cf_x $cf_y {w 10 l 9.7} 1
     # Place Rz and the VREF filter
     apply $place $x $y sky130_fd_pr__res_high_po_5p73 xrz $rz_x $rz_y \
         {l 2.24 viagb 100}
