@@ -23,6 +23,14 @@ set tables {
         "test ratio after test_ready" extracted mode ratio %.3f
         "test_ready margin (us)" extracted mode ready_margin_us %.2f
     }
+    "Out-of-band behaviour" {
+        "100 MHz against 207 MHz (dB)" extracted ac reject_100_db %+.2f
+        "470 MHz against 207 MHz (dB)" extracted ac reject_470_db %+.2f
+        "900 MHz against 207 MHz (dB)" extracted ac reject_900_db %+.2f
+        "product at 210 MHz (dB)" extracted oob oob_im2_db %+.1f
+        "product at 220 MHz (dB)" extracted oob oob_im3_db %+.1f
+        "supply to OUT at 207 MHz (V/V)" extracted supply supply_out_207 %.3f
+    }
 }
 
 # Read one printed figure of one run

@@ -8,12 +8,14 @@ set table_corners {tt slow fast slow_cold fast_hot ff_hot_high ss_cold_low ff_ho
 proc write_runs {folder offset {skip {}}} {
     global table_corners
     set figures {
-        ac run.log {gain_207 flat_174_db flat_240_db}
+        ac run.log {gain_207 flat_174_db flat_240_db reject_100_db reject_470_db reject_900_db}
         test run.log {ratio}
         stab post.log {pm_antenna_deg pm_test_deg}
         func post.log {out_dc_v}
         mode post.log {ratio ready_margin_us}
         model run.log {gain_model err_db}
+        oob post.log {oob_im2_db oob_im3_db}
+        supply run.log {supply_out_207}
     }
     set index 0
     foreach corner $table_corners {
@@ -63,6 +65,10 @@ report [expr {[string first "Model\n-----" $text] > 0}] "corner table known runs
 # Check that slow_cold (fourth) shows 14.00 from the schematic and 4.50 extracted, in that order
 set row [string first "   * - slow_cold\n     - 14.00\n     - 4.50\n     - 4.50\n     - +4.500\n     - 14.000\n     - 4.500\n" $text]
 report [expr {$row > 0}] "corner table known runs, slow_cold row" "schematic, extracted and model cells in order"
+
+# Check that the out-of-band table shows ss_cold_reshigh (ninth) from the extracted runs
+set row [string first "   * - ss_cold_reshigh\n     - +9.50\n     - +9.50\n     - +9.50\n     - +9.5\n     - +9.5\n     - 9.500\n" $text]
+report [expr {$row > 0}] "corner table known runs, out-of-band row" "ac, oob and supply cells in order"
 
 # Reject a missing figure, a garbled number, a missing folder and missing markers
 set partial [file join $scratch table_partial]
