@@ -94,9 +94,12 @@ set vref_track {46.5 47.7}
 set vss_track {49.5 53.5}
 
 # Join the supplies of the input array and the second stage
+# Make the VDD bridge as tall as the input array's strap, because it carries that array's 6.8 mA,
+# and label the VDD pin on it, between the two loads, so that neither strap carries the other's current.
 lassign $input_VDD x1 y1 x2 y2
 lassign $second_VDD u1 v1 u2 v2
-core_rect m2 [expr {$x2 - 1.0}] $v1 [expr {$u1 + 1.0}] $v2
+core_rect m2 [expr {$x2 - 1.0}] [expr {min($y1, $v1)}] [expr {$u1 + 1.0}] [expr {max($y2, $v2)}]
+set vdd_port [list m2 $x2 [expr {min($y1, $v1)}] $u1 [expr {max($y2, $v2)}]]
 lassign $input_VSS x1 y1 x2 y2
 lassign $second_VSS u1 v1 u2 v2
 lassign $vss_track t1 t2
@@ -184,7 +187,7 @@ core_rect m3 -4.0 $q1 [expr {$p1 + 1.5}] $q2
 core_stack m2 m3 $p1 $q1 [expr {$p1 + 1.5}] $q2
 
 # Label the ports
-core_port VDD m2 {*}$second_VDD
+core_port VDD {*}$vdd_port
 core_port VSS m2 {*}$input_VSS
 core_port IN m3 [lindex $input_IN 0] [lindex $in_track 0] [lindex $input_IN 2] [lindex $in_track 1]
 core_port OUT m2 {*}$passives_OUT

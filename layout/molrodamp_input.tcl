@@ -158,6 +158,7 @@ proc molrodamp_input::draw {x y} {
     set W $width
     set H $height
     set vias {}
+    set vias2 {}
     puts "molrodamp_input: drawing at ($x, $y)"
 
     set nf01 sky130_fd_pr__nfet_01v8
@@ -423,6 +424,9 @@ proc molrodamp_input::draw {x y} {
     set vssr [expr {$xinr - 0.5}]
     rect metal2 0.0 0.0 $vssr 6.5
     rect metal2 [expr {$rleft - 0.3}] 6.4 [expr {$rleft + $rgx + 0.3}] [expr {$ryc - 1.295}]
+    # Raise the strap to the plane's height left of the units, because up to 9.5 mA
+    # passes there when the ground lands on the strap's left end.
+    rect metal2 0.0 6.4 [expr {$rleft - 0.3}] [expr {$ryc - 1.295}]
     foreach xk $rx {
         via [expr {$xk - 2.6}] [expr {$ryc - 3.245}] [expr {$xk + 2.6}] [expr {$ryc - 1.645}]
     }
@@ -554,6 +558,27 @@ proc molrodamp_input::draw {x y} {
             via [expr {$xk - 0.13}] 56.47 [expr {$xk + 0.13}] 57.32
         }
     }
+    # Bridge each cut again on m3 over the band
+    # The outer cuts carry 1.15 mA, more than the 0.95 um m1 bridge is wide, so an m3 bar
+    # as tall as the band crosses each cut, tied down by via2 columns that sit between the
+    # cascode's via1 columns.
+    foreach i {1 3 5} {
+        set s [lindex $cdev $i]
+        set xr [expr {[dict get $s X] + [dict get $s gx] / 2.0}]
+        set xcols {}
+        foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
+            set cols [dict get [lindex $cdev $j] cols]
+            for {set k 1} {$k < [llength $cols]} {incr k 2} {
+                set xk [lindex $cols $k]
+                if {abs($xk - $xr) < 4.0 && ($xk < $xr - 1.2 || $xk > $xr + 0.6)} {lappend xcols $xk}
+            }
+        }
+        set xcols [lsort -real $xcols]
+        rect metal3 [expr {[lindex $xcols 0] - 0.3}] [expr {$ycc + 0.2}] [expr {[lindex $xcols end] + 0.3}] [expr {$ycc + 2.5}]
+        foreach xk $xcols {
+            lappend vias2 [list [expr {$xk - 0.16}] [expr {$ycc + 0.4}] [expr {$xk + 0.16}] [expr {$ycc + 2.3}]]
+        }
+    }
     # Run VBP along the bottom gate strip to the left edge
     set s0 [lindex $sdev 0]
     lassign [dict get $s0 pad] p1 p2
@@ -570,14 +595,17 @@ proc molrodamp_input::draw {x y} {
     }
 
     # Draw the VDD strap along the top
-    rect metal2 0.0 64.0 $W $H
+    # Start it 0.33 um above the p1 stripes, because its right end carries the whole 6.8 mA of the row.
+    set vddlow 63.25
+    rect metal2 0.0 $vddlow $W $H
 
     # Paint the vias now that no m1 or m2 will be erased
     puts "molrodamp_input: [llength $vias] vias"
     foreach v $vias {rect via1 {*}$v}
+    foreach v $vias2 {rect via2 {*}$v}
 
     # Return every terminal strap in cell coordinates
-    dict set straps VDD [list [list m2 0.0 64.0 $W $H]]
+    dict set straps VDD [list [list m2 0.0 $vddlow $W $H]]
     dict set straps VSS [list [list m2 0.0 0.0 $vssr 6.5]]
     dict set straps IN [list [list m2 $xinr 0.0 [expr {$xinr + 1.2}] 6.5]]
     dict set straps x [list [list m2 [expr {$W - 5.0}] 44.0 $W 49.5]]
