@@ -86,6 +86,7 @@ foreach {group nets} {input {VDD VSS IN x r VBNC VBP VBPC} second {VDD VSS x vre
     }
 }
 set second_VSS_right [lrange [core_strap $second VSS 1] 1 end]
+set input_VSS_left [lrange [core_strap $input VSS 1] 1 end]
 
 # Set the routing tracks between the upper groups and the passives
 set in_track {41.0 42.2}
@@ -188,7 +189,8 @@ core_stack m2 m3 $p1 $q1 [expr {$p1 + 1.5}] $q2
 
 # Label the ports
 core_port VDD {*}$vdd_port
-core_port VSS m2 {*}$input_VSS
+# Label VSS on the input array's tall left end, where the strap is sized for the whole 9.5 mA
+core_port VSS m2 {*}$input_VSS_left
 core_port IN m3 [lindex $input_IN 0] [lindex $in_track 0] [lindex $input_IN 2] [lindex $in_track 1]
 core_port OUT m2 {*}$passives_OUT
 core_port AOUT {*}$aout_port

@@ -606,7 +606,7 @@ proc molrodamp_input::draw {x y} {
 
     # Return every terminal strap in cell coordinates
     dict set straps VDD [list [list m2 0.0 $vddlow $W $H]]
-    dict set straps VSS [list [list m2 0.0 0.0 $vssr 6.5]]
+    dict set straps VSS [list [list m2 0.0 0.0 $vssr 6.5] [list m2 0.0 0.0 [expr {$rleft - 0.3}] [expr {$ryc - 1.295}]]]
     dict set straps IN [list [list m2 $xinr 0.0 [expr {$xinr + 1.2}] 6.5]]
     dict set straps x [list [list m2 [expr {$W - 5.0}] 44.0 $W 49.5]]
     dict set straps r [list [list m2 [expr {$W - 5.0}] 28.0 $W 29.2]]
