@@ -176,22 +176,35 @@ passives            Rf's sixteen straight segments with the pull-up, Cf, Rz, the
                     pair's output, which drops to them on m4.
 ==================  ==============================================================================
 
-Inside the groups the wiring uses li, m1 and m2, with m3 for the mirror's two source lines and m3 and m4 at Cf. Between the groups it runs on m3 and m4 in a 14 um channel and a 14 um gap. IN runs on its own m3 track under the second stage, apart from x, which crosses the channel on m3 at the level of the pair. The rails and the wires that carry DC have at least 1 um of width for each mA.
+Inside the groups the wiring uses li, m1 and m2, with m3 for the mirror's two source lines, for three bars over the p1 band and at Cf, and m4 at Cf. Between the groups it runs on m3 and m4 in a 14 um channel and a 14 um gap. IN runs on its own m3 track under the second stage, apart from x, which crosses the channel on m3 at the level of the pair.
 
-=========  ==========  ==============================================
-net        current     narrowest metal
-=========  ==========  ==============================================
-x          6.6 mA      5.5 um strap, 5 um m3 across the channel
-p1         6.6 mA      2.3 um m2 band
-s1         4.9 mA      2.3 um m2 band
+The plan asks for at least 1 um of metal width for each mA on the wires that carry DC. The table gives, for each such net, the pieces of metal that carry its current and the largest current in each. The currents are the schematic's design values (98 source units of 67 uA, 3 replica units, a 2.7 mA tail), split by where each device sits along the wire. A piece that carries only gate current is not sized for current.
+
+=========  ==========  ==============================================================
+net        current     metal that carries it, largest current in it
+=========  ==========  ==============================================================
+x          6.6 mA      12.3 um m2 plane between the cascode rows, which takes 6.6 mA
+                       from the pfet cascodes down to the nfet cascode and 1.7 mA to
+                       its right end, 2 um m2 trunk and 2 um m1 bar to the load at
+                       1.7 mA, load stripes of 0.26 um at 0.19 mA
+p1         6.6 mA      2.3 um m2 band at 1.41 mA in its worst segment, 2.3 um m3 bar
+                       beside the 0.95 um m1 bridge at each outer replica cut, which
+                       carries 1.15 mA, source stripes of 0.26 um at 0.13 mA
+s1         4.9 mA      2.3 um m2 band at 0.48 mA in its worst segment, input stripes
+                       of 0.26 um at 0.18 mA
 t          2.7 mA      two 1.93 um corridors of 1.35 mA each
 AOUT       1.35 mA     1.93 um corridor, 3 um strap and m4 drop
 sd, so     1.35 mA     1.5 um m3 lines
-VDD, VSS   10 mA       6.5 um straps in the input array, 5 um in the
-                       second stage, a 5 um m2 bridge and a 4 um m3
-                       bar between them
-=========  ==========  ==============================================
+VDD        9.5 mA      7.25 um strap along the input array at up to 6.8 mA, 7.25 um
+                       bridge to the second stage at 6.8 mA, 5 um strap along the
+                       second stage at up to 2.7 mA
+VSS        9.5 mA      11.5 um at the input array's left end and over its resistor
+                       row at up to 9.5 mA, 6.5 um right of the row, 4 um m3 bar and
+                       6.5 um straps in the second stage at 2.7 mA
+=========  ==========  ==============================================================
 
-The p1 and s1 bands carry more than 1 mA for each um of their width since the first stage's current rose to 6.6 mA. Their current enters and leaves through the column stripes along their length, and its density in the bands has not been checked.
+Node x's 5.5 um strap at the input array's right edge and its 5 um m3 crossing carry only the pair's gate current, so they keep their width, which holds x's capacitance. The p1 band is fed by the source units over 90 um and drained by the cascodes over the middle 58 um, so its current peaks near the ends of the cascode row. Where a replica's p2 path cuts the band, the cut near each end carries 1.15 mA, more than the m1 bridge's 0.95 um can take, and an m3 bar over the band carries it too. The s1 band joins the inputs below it to a cascode of the same width above it, so it carries little current along its length. The widening left the extracted wiring capacitance of IN at 118.0 fF and of AOUT at 261.2 fF and raised that of x from 537.5 to 538.4 fF, through the m3 bars beside the x plane (``make layout``, its Cw lines summed).
+
+Connect the supplies at their pins. VDD is labelled on the bridge between the input array and the second stage, so that each group's strap carries only its own current. VSS is labelled at the input array's lower left corner, where its strap is 11.5 um tall. A supply that lands elsewhere on the straps can carry up to 9.5 mA along the second stage's 5 um VDD strap or the 6.5 um end of the input array's VSS strap. The current figures come from the geometry of the layout scripts and the schematic's currents, not from an extraction, because the extraction is capacitance only.
 
 Every port is labelled on metal in the top cell, and AOUT and FB are two pins. The extraction is capacitance only, so the rails are ideal in every simulation and supply coupling is not judged.

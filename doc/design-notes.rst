@@ -311,3 +311,23 @@ drawn, 112 um nfet_01v8 l=0.3, 2 x 101 ohm (built)  17.29   11.37    -64.0 -62.6
 ==================================================  ======  =======  ===========  ============  =======================  ======
 
 The lvt mirror gave 0.35 nV/rtHz less, because its lower threshold leaves room for twice the resistance, and it kept more headroom on the pair's x side at fast_hot (0.24 V against 0.14 V). It was not kept, because the specification names nfet_01v8 for the mirror load.
+
+DC wiring short of the drawing rule
+-----------------------------------
+
+When the first stage's current rose from 5.0 to 6.6 mA, three pieces of the input array carried more mA than they had um of width. The right end of the input array's VDD strap carried the row's 6.8 mA on 6.5 um, and so did the 5 um m2 bridge to the second stage, with VDD labelled on the second stage's strap. The input array's VSS strap was 6.5 um tall left of the resistor row, where all 9.5 mA of the core passes when the ground lands on its left end. The m1 bridges over the two outer replica cuts in the p1 band carried 1.15 mA each on 0.95 um, boxed in by the gate strips above and below.
+
+The VDD strap now starts 0.33 um above the p1 stripes and is 7.25 um tall, the bridge is as tall, and VDD is labelled on the bridge between the two groups. The VSS strap's left end is 11.5 um tall, the height of the plane over the resistor row, and VSS is labelled there. An m3 bar as tall as the band crosses each p1 cut, tied down by via2 columns between the cascode's via1 columns. No device or net changed, and LVS still matches. x's 5.5 um strap and its 5 um m3 crossing were not widened, because they carry only the pair's gate current and their width would add to x.
+
+``signoff sim signoff/molrodamp.toml BENCH --corner CORNER --samples 0``, on the extracted core after the change, gave the same figures as before to the printed precision.
+
+========================  =================  ========  ========
+figure                    corner             before    after
+========================  =================  ========  ========
+gain_207 (V/V)            tt                 10.035    10.035
+gain_207 (V/V)            ff_hot_reslow      8.390     8.3896
+gain_207 (V/V)            ss_cold_reshigh    11.387    11.387
+vout_avg_nv (nV/rtHz)     slow               15.973    15.973
+test ratio                slow_cold          1.0799    1.0799
+pm_antenna_deg (deg)      slow_cold          102.6     102.58
+========================  =================  ========  ========
