@@ -121,7 +121,7 @@ kex, tpole  fitted by damped Gauss-Newton so that A matches the transistors' v(A
 and tzero   174, 207 and 240 MHz in log magnitude and phase
 ==========  ===================================================================================
 
-cin is taken in the closed loop, not with x and AOUT shorted, because IN couples to x and to the cascode node s1, and in the loop that Miller part adds about 107 fF (8 %) at tt. The excess factor collects what the listed parts leave out, the phase of the input stage through its cascode, the mirror's pole and x's departure from one pole. On the extracted core it comes out as a right-half-plane zero of 100 to 128 ps and a kex of 1.02 to 1.03 over the nine corners, 7 to 10 degrees at 207 MHz. Only the product of gm2 and kex is fixed by the measurements.
+cin is taken in the closed loop, not with x and AOUT shorted, because IN couples to x and to the cascode node s1, and in the loop that Miller part adds about 107 fF (8 %) at tt. The excess factor collects what the listed parts leave out, the phase of the input stage through its cascode, the mirror's pole and x's departure from one pole. On the extracted core it comes out as a right-half-plane zero of 97 to 124 ps and a kex of 1.018 to 1.024 over the nine corners, 7 to 9 degrees at 207 MHz. Only the product of gm2 and kex is fixed by the measurements.
 
 The bench then runs the model in the ac bench's fixture, and Tian's probe between AOUT and FB on both the model and the transistors. It prints err_db (the model's gain at 207 MHz over the transistors', in dB), phase_err_deg (the model's loop phase at 207 MHz less the transistors'), both gains and loop gains, and every parameter, and it fails if the compiled model and the fit's own equations differ by more than 0.01 dB.
 
@@ -133,21 +133,18 @@ The second stage's curvature is scaled by the ratio of gm2 to the sweep's slope 
 corner                 im3_model (dBc)  im3_transistor     im3_err      im2_model (dBc)  im2_transistor      im2_err
                                         (dBc)              (dB)                          (dBc)               (dB)
 =====================  ===============  =================  ===========  ===============  ==================  ===========
-
-The table comes from ``signoff sim signoff/molrodamp.toml model --corner CORNER --samples 0`` on the extracted core with the bias block and the test path as schematics. The difference tone agrees within 0.5 dB at every corner but ff_hot_high, where it is 1.07 dB high. The model's IM3 lies within 3 dB of the transistors' at fast, fast_hot and ff_hot_reslow only, and from 3.2 to 8.4 dB below it at the other six, 3.8 dB at tt and 8.3 dB at slow, so it misses the aim of 3 dB. Its two products also differ, because the model's third-order parts nearly cancel at AOUT. At slow, runs made once outside the bench, before the first stage's current was raised to 6.6 mA, located the error. A copy of the two-tone deck that also saved x gave x's IM3 within 0.2 dB and 20 degrees of the model's (before the scaling above), so the error arises between x and AOUT. A two-tone drive of IN alone with AOUT shorted gave x's products within 0.6 dB and 6 degrees of the model's, so the first stage is well described. A two-tone drive of x alone showed that the second stage's even-order current at the 410 MHz sum tone is -31.4 dBc of its current, where the DC term gives about -53 dBc. A likely cause is the mirror's pole, which breaks the pair's even-order cancellation at RF, and the model leaves it out. A trial high-pass term of that kind, sized by hand to the 410 MHz figure, brought the model's second harmonics within 5 degrees of the transistors' phase but did not bring its IM3 closer, so it was not kept. The model also leaves out the cross terms between vx and V(AOUT). A DC sweep at slow gave 0.8 mA/V^2 for the change of the stage's slope with V(AOUT).
-=======
-tt                     -62.44           -60.37             -2.07        -23.96           -23.77              -0.19
-slow                   -65.83           -64.04             -1.79        -24.89           -24.70              -0.19
-fast                   -58.01           -56.60             -1.41        -22.78           -22.50              -0.28
-slow_cold              -68.55           -64.73             -3.82        -25.86           -25.60              -0.26
-fast_hot               -56.08           -62.61             +6.53        -22.33           -21.57              -0.76
-ff_hot_high            -60.46           -57.27             -3.19        -25.34           -25.32              -0.02
-ss_cold_low            -61.80           -58.75             -3.05        -22.82           -22.44              -0.38
-ff_hot_reslow          -59.85           -65.46             +5.61        -23.99           -23.23              -0.76
-ss_cold_reshigh        -64.24           -62.02             -2.22        -23.72           -23.49              -0.23
+tt                     -63.14           -61.03             -2.11        -24.66           -24.63              -0.03
+slow                   -67.82           -63.84             -3.98        -25.64           -25.61              -0.03
+fast                   -58.60           -57.54             -1.06        -23.43           -23.31              -0.12
+slow_cold              -69.53           -64.71             -4.82        -26.52           -26.39              -0.13
+fast_hot               -57.71           -61.63             +3.92        -23.08           -22.47              -0.61
+ff_hot_high            -62.68           -57.40             -5.28        -26.19           -26.59              +0.40
+ss_cold_low            -62.65           -59.86             -2.79        -23.49           -23.16              -0.33
+ff_hot_reslow          -61.51           -64.20             +2.69        -24.73           -24.13              -0.60
+ss_cold_reshigh        -65.90           -61.97             -3.93        -24.41           -24.32              -0.09
 =====================  ===============  =================  ===========  ===============  ==================  ===========
 
-The table comes from ``signoff sim signoff/molrodamp.toml model --corner CORNER --samples 0`` on the extracted core with the bias block and the test path as schematics. The difference tone agrees within 1 dB at every corner. The model's IM3 lies within 3 dB of the transistors' at tt, slow, fast and ss_cold_reshigh, from 3.0 to 3.8 dB below it at slow_cold, ff_hot_high and ss_cold_low, and 5.6 and 6.5 dB above it at ff_hot_reslow and fast_hot, so it misses the aim of 3 dB. Its two products also differ, because the model's third-order parts nearly cancel at AOUT. The runs that follow were made before the mirror was degenerated, when the model's IM3 lay 6.1 dB below the transistors' at slow. At slow, runs made once outside the bench located the error. A copy of the two-tone deck that also saved x gave x's IM3 within 0.2 dB and 20 degrees of the model's (before the scaling above), so the error arises between x and AOUT. A two-tone drive of IN alone with AOUT shorted gave x's products within 0.6 dB and 6 degrees of the model's, so the first stage is well described. A two-tone drive of x alone showed that the second stage's even-order current at the 410 MHz sum tone is -31.4 dBc of its current, where the DC term gives about -53 dBc. A likely cause is the mirror's pole, which breaks the pair's even-order cancellation at RF, and the model leaves it out. A trial high-pass term of that kind, sized by hand to the 410 MHz figure, brought the model's second harmonics within 5 degrees of the transistors' phase but did not bring its IM3 closer, so it was not kept. The model also leaves out the cross terms between vx and V(AOUT). A DC sweep at slow gave 0.8 mA/V^2 for the change of the stage's slope with V(AOUT).
+The table comes from ``signoff sim signoff/molrodamp.toml model --corner CORNER --samples 0`` on the extracted core with the bias block and the test path as schematics, after the first stage's current was raised, the mirror degenerated and Cf trimmed to 10 x 9.7 um. The difference tone agrees within 0.7 dB at every corner. The model's IM3 lies within 3 dB of the transistors' at tt, fast, ss_cold_low and ff_hot_reslow, from 3.9 to 5.3 dB below it at slow, slow_cold, ff_hot_high and ss_cold_reshigh, and 3.9 dB above it at fast_hot, so it misses the aim of 3 dB. Its two products also differ, because the model's third-order parts nearly cancel at AOUT. The runs that follow were made once outside the bench at slow, before the first stage's current was raised and the mirror degenerated, when the model's IM3 lay 6.1 dB below the transistors'. A copy of the two-tone deck that also saved x gave x's IM3 within 0.2 dB and 20 degrees of the model's (before the scaling above), so the error arises between x and AOUT. A two-tone drive of IN alone with AOUT shorted gave x's products within 0.6 dB and 6 degrees of the model's, so the first stage is well described. A two-tone drive of x alone showed that the second stage's even-order current at the 410 MHz sum tone is -31.4 dBc of its current, where the DC term gives about -53 dBc. A likely cause is the mirror's pole, which breaks the pair's even-order cancellation at RF, and the model leaves it out. A trial high-pass term of that kind, sized by hand to the 410 MHz figure, brought the model's second harmonics within 5 degrees of the transistors' phase but did not bring its IM3 closer, so it was not kept. The model also leaves out the cross terms between vx and V(AOUT). A DC sweep at slow gave 0.8 mA/V^2 for the change of the stage's slope with V(AOUT).
 
 Layout
 ------

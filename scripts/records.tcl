@@ -161,7 +161,7 @@ proc main {arguments} {
             set swing [expr {1e3 * [peak $wave v(nloop#x) $sweep_start 100e-9]}]
             set row [format "%-10s %-12.2f %-12.2f %-15.2f %-14.2f %-14.2f" $level $im3 $im2 $fundamental $input $swing]
             if {$input > $sweep_span_mv || $swing > $sweep_x_span_mv} {
-                append row "beyond the sweep"
+                append row " beyond the sweep"
             }
         } message]} {
             set row [format "%-10s failed: %s" $level [string map {"\n" " "} $message]]
