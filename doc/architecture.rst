@@ -10,7 +10,7 @@ The antenna drives RFIN directly. The input stage is a cascoded common-source nf
 
 The second stage is a pfet_01v8_lvt differential pair (w=900, l=0.5 each, wells on the tail) with an nfet_01v8 mirror load (w=112, l=0.3 a side) and a 2.7 mA tail at 0.75 uA/um. Each side of the mirror has 50 ohm of res_high_po in its source, which cuts the mirror's noise at AOUT by about 40 %. The drop across it is bounded by the pair's headroom above da at the fast, hot corners and by the output unit's headroom at the bottom of AOUT's swing. One input is x. The other, VREF, comes from a tenth-size replica of the degenerated load with one degeneration unit, fed from the same pfet units, filtered by 7.9 kohm and held by a 10 pF MOS capacitor. AOUT, the second stage's output, is the only node that integrates in the band, and the second stage's gain at 207 MHz is about 5 at tt.
 
-Cf (a 10 x 9.5 um MIM, about 0.2 pF) and Rf (sixteen res_high_po segments, 300 kohm) return from FB to RFIN, and FB is AOUT at the top level. Rz (200 ohm) feeds OUT and the 1 pF ADC. A 0.4 uA pull-up into RFIN sets AOUT about 0.14 V below the input's Vgs.
+Cf (a 10 x 9.7 um MIM, about 0.2 pF) and Rf (sixteen res_high_po segments, 300 kohm) return from FB to RFIN, and FB is AOUT at the top level. Rz (200 ohm) feeds OUT and the 1 pF ADC. A 0.4 uA pull-up into RFIN sets AOUT about 0.14 V below the input's Vgs.
 
 With beta = Cf/(Cf + Cant + Cin + Cpar) and L = beta A, the gain is
 
@@ -59,7 +59,7 @@ Rf bias sink, output near 0.9 V           A 0.4 uA pull-up, output near 0.65 V. 
                                           its Vdsat at the top of the swing, which cut the AOUT node's
                                           resistance and the loop gain.
 VBF bias line                             Removed with the sink.
-Cf of about 0.3 pF                        About 0.2 pF (10 x 9.5 um), sized from the loop's complex T.
+Cf of about 0.3 pF                        About 0.2 pF (10 x 9.7 um), sized from the loop's complex T.
 input device gm about 55 mS at slow       63 mS at tt and 58 mS at slow, at 4.9 mA. The first cut ran 3.6 mA
                                           (53 mS at tt) to keep the power near 15 mW, and its noise at slow
                                           missed the stretch row by 1.9 nV/rtHz.
@@ -75,14 +75,23 @@ degeneration of the first cut             Ten res_high_po_5p73 units of 200 ohm 
                                           res corner goes with the cap corner, it raises A1 where a high MIM
                                           lowers Cant/Cf. The two can also move apart, and the corners
                                           ff_hot_reslow and ss_cold_reshigh hold those cases.
-Cf sized at tt on the schematic           10 x 9.5 um, trimmed once on the extracted core, whose wiring
-                                          lowered the gain by about 5 %.
+Cf sized at tt on the schematic           Trimmed on the extracted core, whose wiring lowered the gain by
+                                          about 5 %, and again to 10 x 9.7 um after the noise changes below
+                                          moved the loop's phase.
 Rf Cf corner below 2 MHz                  About 2.7 MHz at tt with the smaller Cf, and 3.6 MHz with res and
                                           cap low. The corner only sets how fast the DC level settles.
 current split from the replica ratio      The replica's 3 units of 101 into four fingers and one unit would give
                                           1.8 mA to the load of 36 fingers and ten units and 4.7 mA to the input.
                                           The pair's systematic offset (x 10 to 15 mV below VREF) moves the split
                                           to about 1.7 and 4.9 mA, the currents the page gives.
+input stage and x load at 4 to 5 mA,      6.6 mA, and 17.8 mW at tt. The first stage's current is the only
+power goal of 12 mW                       lever on the input device's channel noise that does not add gate
+                                          capacitance, and it brought the noise at slow under the stretch
+                                          row. The limit of 20 mW holds.
+nfet mirror load                          nfet_01v8 at l=0.3, 112 um a side, with 50 ohm of res_high_po in
+                                          each source. The undegenerated 80 um mirror gave 18 % of the noise
+                                          power at slow. The drop across the resistors is bounded by the
+                                          pair's headroom above da at the fast, hot corners.
 ========================================  ======================================================================
 
 Model

@@ -90,7 +90,7 @@ Raise test_en with the antenna open. The sequencer raises DUM, which grounds a 3
 
 The first entry after power-up drives OUT to about 1.4 V for a microsecond, because DUM grounds a plate that the supply ramp left charged. The settle count covers this with margin at every corner (the row mode_ready below). With a clock slower than 50 MHz the wait only grows.
 
-A part has an antenna-path gain of 8 to 12 V/V at every test ratio seen over the corners and mismatch when its test-mode gain lies within the limits below. scripts/tester_limits.py derives them from the corner and mismatch runs of the test ratio R (the test-mode gain over 0.25 times the antenna-path gain). It takes the lowest and highest R over the corners, widens each by the largest move of a mismatch sample about its own corner, and sets the limits to 2 R_high and 3 R_low, rounded inwards. doc/tester_limits.csv holds them, as the script wrote them.
+A part has an antenna-path gain of 8 to 12 V/V at every test ratio from R_low to R_high when its test-mode gain lies within the limits below. scripts/tester_limits.py derives them from the corner and mismatch runs of the test ratio R (the test-mode gain over 0.25 times the antenna-path gain). It takes the lowest and highest R over the corners and widens each by a statistical guard band, three times the upper 95 % confidence bound on R's relative sigma under mismatch. That sigma comes from 30 mismatch samples at the corner of the highest ratio (the row test_ratio_mismatch_high), and its bound from the chi-square law with 29 degrees of freedom, 1.28 times the sample sigma. Where a mismatch sample was seen further out than the guard band, the script widens to that sample instead. It sets the limits to 2 R_high and 3 R_low, rounded inwards. doc/tester_limits.csv holds them, as the script wrote them.
 
 .. list-table::
    :header-rows: 1

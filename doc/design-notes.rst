@@ -331,3 +331,19 @@ vout_avg_nv (nV/rtHz)     slow               15.973    15.973
 test ratio                slow_cold          1.0799    1.0799
 pm_antenna_deg (deg)      slow_cold          102.6     102.58
 ========================  =================  ========  ========
+
+Gain and noise after both stages' changes
+-----------------------------------------
+
+With the first stage's higher current and the degenerated mirror together, and Cf still at 10 x 9.9 um, the extracted core gave 15.85 nV/rtHz at slow and a gain of 8.33 V/V at ff_hot_reslow and 11.29 V/V at ss_cold_reshigh (``signoff sim signoff/molrodamp.toml BENCH --corner CORNER --samples 0``). The first stage's wider load raised the pole at x, so the loop's phase at 207 MHz came earlier and the gain fell by about 2 % at every corner. The window's worst margin was then 4.1 % at the low end, and under the ten mismatch seeds at ff_hot_reslow the lowest gain had been 2.1 % under its corner's figure. Cf was trimmed in steps of 0.1 um in length, each drawn:
+
+=============  ===================  =====================  ===============
+Cf (um)        gain, ff_hot_reslow  gain, ss_cold_reshigh  noise at slow
+               (V/V)                (V/V)                  (nV/rtHz)
+=============  ===================  =====================  ===============
+10 x 9.9       8.33                 11.29                  15.85
+10 x 9.8       8.36                 11.34                  15.91
+10 x 9.7       8.39                 11.39                  15.97
+=============  ===================  =====================  ===============
+
+Cf is now 10 x 9.7 um, which leaves 4.9 % of margin at the low end and 5.1 % at the high end. The output noise scales with the gain, so the trim took it to 15.97 nV/rtHz, 0.2 % under the stretch row. Any capacitance that later work adds on RFIN raises it past the stretch row, and the whole IP's Cf trim must weigh the two again.
