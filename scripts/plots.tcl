@@ -259,7 +259,7 @@ proc plot_noise {state} {
         "set ylabel 'noise density (nV/rtHz)'" \
         "set key bottom right" \
         [join [list "plot '$path' using 1:2 with lines lw 2 title 'density'" \
-            "$average with lines dt 2 lc rgb 'black' title sprintf('band average %.1f', $average)" \
+            "$average with lines dt 2 lc rgb 'black' title sprintf('band average %.2f', $average)" \
             "22 with lines dt 3 lc rgb 'red' title 'limit on the average, 22'" \
             "16 with lines dt 3 lc rgb 'orange' title 'stretch row, 16'"] ", "]] "\n"]
 }
