@@ -85,7 +85,7 @@ The first plan was reviewed before any design work by reviewers who had no part 
      - Every row on the extracted core. Passes: gain 8.53 to 11.49 V/V over nine corners, phase margin 100.9 degrees at worst. The moves from the schematic are in the design notes.
    * - The two views might use different model cards (checked, no fault under signoff's settings).
      - minor
-     - None in the design. Magic writes every finger as its own device (1301 MOS lines of one finger each, with the shared diffusion split between neighbours), and the build merges them into one device of nf fingers per group, the form the schematic uses.
+     - None in the design. Magic writes every finger as its own device (1339 MOS lines of one finger each on the present core, with the shared diffusion split between neighbours), and the build merges them into one device of nf fingers per group, the form the schematic uses.
      - ac and test run once outside CI on Magic's own netlist against the merged one: the gain within 0.4 % at tt, fast, slow_cold, fast_hot and ff_hot_high, and the test ratio within 0.001 at slow_cold and fast.
    * - The im3 waveform at slow shows the 10 MHz difference tone at -26 dBc and the second harmonics at -31 to -37 dBc at OUT.
      - minor

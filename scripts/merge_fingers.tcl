@@ -1,7 +1,7 @@
 # Finger merge for the extracted core
 
 # Join the fingers that Magic writes one device each into one device of nf fingers, because
-# ngspice takes about fifteen times as long over the 1301 fingers of the core. The merged device
+# ngspice takes about fifteen times as long over the 1339 fingers of the core. The merged device
 # keeps the finger width (w/nf), the length, the nets and the summed junctions, and every
 # capacitor and resistor line is copied as it stands.
 

@@ -19,67 +19,72 @@ molrodamp is an active-antenna preamplifier for a DAB Band III receiver (174 to 
 
 ## Results
 
-The core (molrodamp_core) is drawn, and every row is judged on its extracted netlist with the bias block and the test path as schematics. doc/datasheet.rst gives the results at every corner with the schematic, extracted and model figures side by side, the DC output level, the tester's limits, power, area and plots. In short, from `signoff run signoff/molrodamp.toml` over nine corners:
+The core (molrodamp_core) is drawn, and every row is judged on its extracted netlist with the bias block and the test path as schematics. doc/datasheet.rst gives the results at every corner with the schematic, extracted and model figures side by side, the DC output level, the noise of each device group, the out-of-band figures, the tester's limits, power, area and plots. In short, from `signoff run signoff/molrodamp.toml` over nine corners in the clean-clone run of `.ci/run`:
 
 | row | limit | extracted, worst |
 |---|---|---|
-| gain at 207 MHz (V/V) | 8 to 12 | 8.53 to 11.49 |
-| gain at 174 and 240 MHz against 207 MHz (dB) | within 2 | +0.68 and -0.68 |
-| output noise at slow (nV/rtHz) | at most 22 (stretch 16) | 17.9 |
-| phase margin, antenna and test mode (deg) | at least 45 | 100.9 |
-| IM3 at slow (dBc) | at most -50 (stretch -60) | -60.9 |
-| supply power at tt (mW) | at most 20 | 14.7 |
-| test ratio | 0.9 to 1.1 | 0.942 to 1.081 |
-| test ratio after test_ready, mode bench | 0.9 to 1.1 | 0.941 to 1.079 |
-| margin from OUT settling to test_ready (us) | at least 0 | 1.30 (ff_hot_high) |
-| model gain against the transistors (dB) | within 0.5 | +0.013 to +0.031 |
+| gain at 207 MHz (V/V) | 8 to 12 | 8.39 to 11.39 |
+| gain at 174 and 240 MHz against 207 MHz (dB) | within 2 | +0.73 and -0.72 |
+| output noise at slow (nV/rtHz) | at most 22 (stretch 16) | 15.97 |
+| phase margin, antenna and test mode (deg) | at least 45 | 102.6 |
+| IM3 at slow (dBc) | at most -50 (stretch -60) | -63.8 |
+| supply power at tt (mW) | at most 20 | 17.8 |
+| test ratio | 0.9 to 1.1 | 0.943 to 1.080 |
+| test ratio under mismatch, 30 seeds at slow_cold | 0.9 to 1.1 | 1.0785 to 1.0810 |
+| test ratio after test_ready, mode bench | 0.9 to 1.1 | 0.941 to 1.078 |
+| margin from OUT settling to test_ready (us) | at least 0 | 1.35 (ff_hot_high) |
+| model gain against the transistors (dB) | within 0.5 | +0.011 to +0.027 |
 | sequencer bench failures, unknown outputs | 0 | 0, 0 |
 | sequencer slack at the flow's slow and fast corners (ns) | at least 0 | 0.149 (hold, fast) |
 
-Both configurations end in SIGNOFF PASS. The design's own goal for the test ratio (0.93 to 1.07) is missed at the corners with res and cap high, and the noise stretch row is missed. signoff/pending lists both with their reasons, and nothing else is open.
+Both configurations end in SIGNOFF PASS, and both stretch rows are met. The design's own goal for the test ratio (0.93 to 1.07) is missed at the corners with res and cap high, and signoff/pending lists it with its reason. Nothing else is open.
 
-The schematic core carries no wiring and gives 8 to 11 % more gain than the extracted core, so it passes 12 V/V at ss_cold_low and ss_cold_reshigh. It is kept for comparison only. The extracted wiring adds about 530 fF to node x, 250 fF to AOUT and 120 fF to RFIN, 10.6 fF of it across Cf. doc/design-notes.rst explains the moves of more than 2 %, which were measured with Cf at 10 x 9.5 um, before its last trim to 10 x 9.9 um.
+The output noise at slow fell from 17.9 to 15.97 nV/rtHz. The first stage now runs 6.6 mA instead of 5.0 mA, and the second stage's nfet mirror is degenerated with 50 ohm of res_high_po in each source. The noise bench prints the share of each device group (scripts/noise_groups.tcl), and at slow the input device gives 11.4 nV/rtHz of it, the mirror 5.9, the pair 5.4, the x load 5.0, the source units 4.9 and the antenna's 4 ohm 2.6. The power rose from 14.7 to 17.8 mW. Cf was trimmed to 10 x 9.7 um to centre the gain again, which left the noise 0.2 % under the stretch row. doc/design-notes.rst gives the attempts.
 
-The loop-gain bench also prints the loop gain at 207 MHz and the gain margin of both loops. On the extracted core, with the antenna, \|L(207 MHz)\| is 0.73 at -81.8 degrees at tt, 0.93 at -81.4 degrees at slow_cold and 0.52 at -84.0 degrees at fast_hot. The gain margin is 21.1 dB at worst (slow_cold) with the antenna.
+The schematic core carries no wiring and gives 8 to 11 % more gain than the extracted core, so it passes 12 V/V at ss_cold_low and ss_cold_reshigh. It is kept for comparison only. The extracted wiring adds about 540 fF to node x, 260 fF to AOUT and 120 fF to RFIN, 10.6 fF of it across Cf.
+
+The loop-gain bench also prints the loop gain at 207 MHz and the gain margin of both loops. On the extracted core, with the antenna, \|L(207 MHz)\| is 0.71 at -80.8 degrees at tt, 0.90 at -80.6 degrees at slow_cold and 0.50 at -82.6 degrees at fast_hot. The gain margin is 22.4 dB at worst (slow_cold) with the antenna.
+
+Above the band the gain falls only with the forward amplifier's own roll-off. Over the nine corners the gain at 470 MHz is 4.0 to 5.3 dB and at 900 MHz 11.4 to 13.5 dB under the gain at 207 MHz, and at 100 MHz it is 1.5 to 2.3 dB over it. Two 10 mV tones at 430 and 640 MHz put a product at 210 MHz that is 19.5 to 22.7 dB under a 10 mV tone at 207 MHz. These figures have no limit. The phantom zero at the input, which the specification names as later work, cannot limit the band at this loop gain, so no band-limit mode is built (see below and the design notes).
 
 ## Records outside CI
 
 ### The phantom zero
 
-Rz (200 ohm) isolates the ADC's 1 pF from AOUT above the band, and its zero with the load adds phase lead at the loop's crossover. The table compares the extracted core (Cf at 10 x 9.9 um) with Rz shorted from outside the core in copies of the stab, ac and test benches. `make crossings` runs them with `signoff sim` outside CI and writes doc/records/rz_and_crossings.rst, from which these figures come (commit 910dbdbd9e74).
+Rz (200 ohm) isolates the ADC's 1 pF from AOUT above the band, and its zero with the load adds phase lead at the loop's crossover. The table compares the extracted core (Cf at 10 x 9.7 um) with Rz shorted from outside the core in copies of the stab, ac and test benches. `make crossings` runs them with `signoff sim` outside CI and writes doc/records/rz_and_crossings.rst, from which these figures come. The record names commit 82d1437 with uncommitted changes, which were in the documents only.
 
 | figure | tt, with Rz | tt, Rz shorted | slow_cold, with Rz | slow_cold, Rz shorted |
 |---|---|---|---|---|
-| phase margin, antenna (deg) | 109.1 | 103.0 | 100.9 | 92.2 |
-| phase margin, test mode (deg) | 109.0 | 102.8 | 103.9 | 95.9 |
-| loop phase at 207 MHz, antenna (deg) | -81.8 | -89.5 | -81.4 | -89.9 |
-| gain margin, antenna (dB) | 22.9 | 20.2 | 21.1 | 18.9 |
-| gain at 207 MHz (V/V) | 10.14 | 11.29 | 10.18 | 11.49 |
-| test ratio | 1.010 | 1.010 | 1.081 | 1.081 |
+| phase margin, antenna (deg) | 110.5 | 104.8 | 102.6 | 94.4 |
+| phase margin, test mode (deg) | 110.4 | 104.6 | 105.5 | 97.9 |
+| loop phase at 207 MHz, antenna (deg) | -80.8 | -88.4 | -80.6 | -89.1 |
+| gain margin, antenna (dB) | 24.0 | 21.4 | 22.4 | 19.9 |
+| gain at 207 MHz (V/V) | 10.04 | 11.14 | 10.13 | 11.40 |
+| test ratio | 1.010 | 1.010 | 1.080 | 1.079 |
 
-Without Rz the loop's phase at 207 MHz moves to -90 degrees and the margin falls by 6 to 9 degrees. The gain rises by 11 to 13 %, which Cf would have to take back.
+Without Rz the loop's phase at 207 MHz moves to -89 degrees and the margin falls by 6 to 8 degrees. The gain rises by 11 to 13 %, which Cf would have to take back.
 
-A resistor in series with the antenna does not limit the band in the same way, because the loop gain near 1 cancels most of its pole. `make phantom` adds 40, 60 and 124 ohm to the antenna in copies of the ac and noise benches and writes doc/records/phantom_zero.rst. 60 ohm moves the gain at 470 MHz from -4.38 to -5.17 dB against 207 MHz at tt and costs 10 % of the in-band gain. The design notes give the relation and the reasons why no band-limit mode is built.
+A resistor in series with the antenna does not limit the band in the same way, because the loop gain near 1 cancels most of its pole. `make phantom` adds 40, 60 and 124 ohm to the antenna in copies of the ac and noise benches and writes doc/records/phantom_zero.rst. 60 ohm moves the gain at 470 MHz from -4.51 to -5.28 dB against 207 MHz at tt, costs 10 % of the in-band gain and raises the noise at slow from 15.97 to 16.99 nV/rtHz. The design notes give the relation and the reasons why no band-limit mode is built.
 
 ### Crossings run outside CI
 
-The other crossings that the specification's ranges allow are run with the shortest benches (ac and test) on the extracted core, through a scratch copy of the configuration under build/ with them added as corners (`make crossings`, doc/records/rz_and_crossings.rst, commit 910dbdbd9e74). Every one meets the specification's limits (8 to 12 V/V and a test ratio of 0.9 to 1.1). The test ratio of 1.082 at ff, 0 C with res and cap high misses the design's own goal of 0.93 to 1.07, as the project's corners with res and cap high do.
+The other crossings that the specification's ranges allow are run with the shortest benches (ac and test) on the extracted core, through a scratch copy of the configuration under build/ with them added as corners (`make crossings`, doc/records/rz_and_crossings.rst, the same run as above). Every one meets the specification's limits (8 to 12 V/V and a test ratio of 0.9 to 1.1). The test ratio of 1.081 at ff, 0 C with res and cap high misses the design's own goal of 0.93 to 1.07, as the project's corners with res and cap high do.
 
 | crossing | gain (V/V) | test ratio |
 |---|---|---|
-| ff, 1.75 V, 0 C, res and cap low | 10.57 | 0.947 |
-| ss, 1.75 V, 70 C, res and cap low | 9.94 | 0.954 |
-| ff, 1.75 V, 0 C, res and cap high | 9.82 | 1.082 |
-| tt, 1.8 V, 0 C | 10.52 | 1.010 |
-| tt, 1.8 V, 70 C | 9.56 | 1.010 |
+| ff, 1.75 V, 0 C, res and cap low | 10.47 | 0.948 |
+| ss, 1.75 V, 70 C, res and cap low | 9.70 | 0.955 |
+| ff, 1.75 V, 0 C, res and cap high | 9.84 | 1.081 |
+| tt, 1.8 V, 0 C | 10.45 | 1.010 |
+| tt, 1.8 V, 70 C | 9.43 | 1.011 |
 
 ### Layout
 
-The core is 349 x 122 um (42,686 um2). `signoff run signoff/molrodamp_core.toml` passes Magic's full DRC, the kit's KLayout deck, netgen's LVS and the capacitance extraction, and holds core_gain_207 (8 to 12 V/V) at 8.53 to 11.49 V/V over its nine corners, the same figures as the whole amplifier's ac bench, with the bias block and the test path as schematics. A planted fault that merges the pair's n-well into the tail's VDD well is caught by LVS.
+The core is 349 x 122 um (42,686 um2). `signoff run signoff/molrodamp_core.toml` passes Magic's full DRC, the kit's KLayout deck, netgen's LVS and the capacitance extraction, and holds core_gain_207 (8 to 12 V/V) at 8.39 to 11.39 V/V over its nine corners, the same figures as the whole amplifier's ac bench, with the bias block and the test path as schematics. A planted fault that merges the pair's n-well into the tail's VDD well is caught by LVS.
 
 ![molrodamp_core layout](doc/molrodamp_core_layout.png)
 
-Magic writes every finger as a device of its own, 1301 in all, which made the whole amplifier's start-up bench run for about 20 minutes a corner. `make layout` therefore merges each device's fingers into one device of nf fingers (scripts/merge_fingers.tcl) and keeps every capacitance, and both configurations simulate that netlist through signoff's `extracted` key. Run once outside CI against Magic's own netlist, the merged one gives a gain within 0.4 % at tt, fast, slow_cold, fast_hot and ff_hot_high, and a test ratio within 0.001 at slow_cold and fast.
+Magic writes every finger as a device of its own, 1339 in all, which made the whole amplifier's start-up bench run for about 20 minutes a corner. `make layout` therefore merges each device's fingers into one device of nf fingers (scripts/merge_fingers.tcl) and keeps every capacitance, and both configurations simulate that netlist through signoff's `extracted` key. Run once outside CI against Magic's own netlist of an earlier core, the merged one gave a gain within 0.4 % at tt, fast, slow_cold, fast_hot and ff_hot_high, and a test ratio within 0.001 at slow_cold and fast. That comparison was not run again on the present core.
 
 ## Getting started
 
@@ -91,7 +96,7 @@ On a fresh machine, run the commands below from the project's root.
 |---|---|
 | `make model` | compiles model/molrodamp.va with OpenVAF into build/model/molrodamp.osdi |
 | `make layout` | draws the core with Magic into build/gds/molrodamp_core.gds, extracts it with `signoff extract` and merges its fingers into build/extracted/molrodamp_core_merged.spice |
-| `make typical` | runs every bench at the typical corner and prints its figures (run `make layout` first) |
+| `make typical` | draws the core if it is not drawn yet, then runs every bench at the typical corner and prints its figures |
 | `make picture` | writes doc/molrodamp_core_layout.png from the GDS |
 | `make records` | runs the model bench at the slow corner, then the model's IM3 sweep and long two-tone spectrum, into doc/records/model_slow.rst |
 | `make phantom` | runs copies of the ac bench (tt, slow_cold) and the noise bench (slow) with 0, 40, 60 and 124 ohm added to the antenna, into doc/records/phantom_zero.rst |
@@ -102,7 +107,7 @@ On a fresh machine, run the commands below from the project's root.
 | `make cosim` | compiles the sequencer for ngspice's d_cosim into build/cosim/molrodamp_ctrl_cosim.vvp |
 | `make test` | draws the core, compiles the model, runs the scripts' tests, compiles the sequencer for d_cosim, then `signoff run` on each configuration in signoff/, and prints signoff/pending (this is what CI runs) |
 
-`.ci/run` installs the packages it needs, checks the tools, runs `make test` and prints its own time. A whole run in a clean clone took 985 s on 8 cores. The planted faults take 701 s of it, most of that in short_settle_count, which reruns the mode bench (about 80 s a corner) at every corner one after another. The model bench takes 13 to 15 s a corner on one core.
+`.ci/run` installs the packages it needs, checks the tools, runs `make test` and prints its own time. A whole run in a clean clone took 1139 s on 8 cores. The planted faults take 805 s of it, most of that in short_settle_count, which reruns the mode bench (about 80 s a corner) at every corner one after another. The model bench takes 13 to 15 s a corner on one core.
 
 There are two configurations. signoff/molrodamp.toml holds every row of the specification on the whole amplifier, with the core extracted. signoff/molrodamp_core.toml checks the drawn core (DRC, LVS, extraction and the row core_gain_207).
 
