@@ -51,8 +51,10 @@ crossings: layout model
 	tclsh scripts/study.tcl crossings doc/records/rz_and_crossings.rst
 
 # fill the datasheet's corner tables from the last signoff run and a schematic run
+# Go on when the schematic misses a gain row, because it carries no wiring and passes 12 V/V at
+# two corners; corner_table.tcl still fails on any figure that a run did not print.
 datasheet: model
-	signoff sim signoff/molrodamp.toml ac test --schematic --samples 0 --out build/signoff/schematic
+	-signoff sim signoff/molrodamp.toml ac test --schematic --samples 0 --out build/signoff/schematic
 	tclsh scripts/corner_table.tcl build/signoff/schematic/spec build/signoff/molrodamp/spec doc/datasheet.rst
 
 # draw the layout picture for the documents

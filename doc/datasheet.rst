@@ -81,12 +81,12 @@ Operating conditions
 Normal operation
 ----------------
 
-Hold test_en low. The sequencer keeps DUM and INJ low, so the plates of the test capacitor and the dummy that face their switches float and add only the switches' off capacitance to RFIN. The amplifier needs no trim. Its DC output level is set by the input device's Vgs and the feedback resistor and is given untrimmed in the tables below (0.58 to 0.68 V). Allow about 2.3 us after the supply ramp for OUT to settle within 20 mV.
+Hold test_en low. The sequencer keeps DUM and INJ low, so the plates of the test capacitor and the dummy that face their switches float and add only the switches' off capacitance to RFIN. The amplifier needs no trim. Its DC output level is set by the input device's Vgs and the feedback resistor and is given untrimmed in the tables below (0.55 to 0.67 V). Allow about 2.3 us after the supply ramp for OUT to settle within 20 mV.
 
 Test mode
 ---------
 
-Raise test_en with the antenna open. The sequencer raises DUM, which grounds a 3 pF dummy on RFIN in place of the antenna, then raises INJ after a break of 4 cycles, which connects the 1 pF test capacitor to TEST, and raises test_ready 150 cycles later (3 us at 50 MHz). Drive TEST with a 207 MHz tone and measure the test-mode gain Gt from the TEST pin's voltage to OUT. Lower test_en to leave. The sequencer drops test_ready and INJ at once and DUM 4 cycles later. OUT steps by 127 to 168 mV and is back within 1 mV of its normal level 0.35 to 0.57 us after test_ready falls (mode bench, extracted core).
+Raise test_en with the antenna open. The sequencer raises DUM, which grounds a 3 pF dummy on RFIN in place of the antenna, then raises INJ after a break of 4 cycles, which connects the 1 pF test capacitor to TEST, and raises test_ready 150 cycles later (3 us at 50 MHz). Drive TEST with a 207 MHz tone and measure the test-mode gain Gt from the TEST pin's voltage to OUT. Lower test_en to leave. The sequencer drops test_ready and INJ at once and DUM 4 cycles later. OUT steps by 130 to 171 mV and is back within 1 mV of its normal level 0.34 to 0.56 us after test_ready falls (mode bench, extracted core).
 
 The first entry after power-up drives OUT to about 1.4 V for a microsecond, because DUM grounds a plate that the supply ramp left charged. The settle count covers this with margin at every corner (the row mode_ready below). With a clock slower than 50 MHz the wait only grows.
 
@@ -99,13 +99,16 @@ A part has an antenna-path gain of 8 to 12 V/V at every test ratio from R_low to
      - value
      - seen at
    * - R_low
-     - 0.94122
-     - ss_cold_reshigh (0.94177), less 0.00055 for mismatch
+     - 0.94101
+     - ss_cold_reshigh (0.94317), less 0.00216 for mismatch
    * - R_high
-     - 1.08126
-     - slow_cold (1.08089), plus 0.00036 for mismatch
+     - 1.08239
+     - slow_cold (1.07992), plus 0.00247 for mismatch
+   * - relative sigma of R under mismatch
+     - 0.000596, bounded at 0.000763
+     - 30 samples at slow_cold
    * - test-mode gain Gt at 207 MHz
-     - 2.163 to 2.823 V/V
+     - 2.165 to 2.823 V/V
      - 
 
 Results
@@ -122,72 +125,76 @@ The figures below come from ``signoff run signoff/molrodamp.toml`` in the clean 
      - worst, and where
    * - gain at 207 MHz (V/V)
      - 8 to 12
-     - 10.14
-     - 8.53 (ff_hot_reslow) and 11.49 (ss_cold_reshigh)
+     - 10.04
+     - 8.39 (ff_hot_reslow) and 11.39 (ss_cold_reshigh)
    * - gain at 174 and 240 MHz against 207 MHz (dB)
      - within 2
-     - +0.54, -0.55
-     - +0.68, -0.68 (fast_hot)
+     - +0.59, -0.59
+     - +0.73, -0.72 (fast_hot)
    * - output noise, 174 to 240 MHz (nV/rtHz)
-     - at most 22
+     - at most 22 (stretch 16)
      - 
-     - 17.9 (slow)
+     - 15.97 (slow)
    * - phase margin with the antenna (deg)
      - at least 45
-     - 109.1
-     - 100.9 (slow_cold)
+     - 110.5
+     - 102.6 (slow_cold)
    * - phase margin in test mode (deg)
      - at least 45
-     - 109.0
-     - 103.9 (slow_cold)
+     - 110.4
+     - 105.5 (slow_cold)
    * - IM3, two 10 mV tones at 200 and 210 MHz (dBc)
-     - at most -50
+     - at most -50 (stretch -60)
      - 
-     - -60.9 (slow)
+     - -63.8 (slow)
    * - supply power (mW)
      - at most 20
-     - 14.7
+     - 17.8
      - 
    * - test ratio
      - 0.9 to 1.1
      - 1.010
-     - 0.942 (ss_cold_reshigh) and 1.081 (slow_cold)
+     - 0.943 (ss_cold_reshigh) and 1.080 (slow_cold)
    * - test ratio after test_ready, mode bench
      - 0.9 to 1.1
      - 1.009
-     - 0.941 (ss_cold_reshigh) and 1.079 (slow_cold)
+     - 0.941 (ss_cold_reshigh) and 1.078 (slow_cold)
    * - margin from OUT settling to test_ready (us)
      - at least 0
-     - 1.70
-     - 1.30 (ff_hot_high)
+     - 1.69
+     - 1.35 (ff_hot_high)
    * - transient gain of a 20 mV tone (V/V)
      - 8 to 12
-     - 10.11
-     - 8.49 (ff_hot_reslow) and 11.44 (ss_cold_reshigh)
+     - 10.01
+     - 8.36 (ff_hot_reslow) and 11.35 (ss_cold_reshigh)
    * - start-up, OUT within 20 mV (us)
      - at most 20
      - 1.89
-     - 2.29 (ff_hot_high)
+     - 2.27 (ff_hot_high)
    * - gain under mismatch, 10 seeds (V/V)
      - 8 to 12
-     - 9.92 to 10.32
-     - 8.35 to 8.69 (ff_hot_reslow)
+     - 9.91 to 10.21
+     - 8.29 to 8.53 (ff_hot_reslow)
    * - gain's sigma over mean, 10 seeds at tt
      - at most 0.015
-     - 0.0125
+     - 0.0111
      - 
    * - test ratio under mismatch, 10 seeds at tt
      - 0.9 to 1.1
-     - 1.0094 to 1.0104
+     - 1.0100 to 1.0106
      - 
+   * - test ratio under mismatch, 30 seeds at slow_cold
+     - 0.9 to 1.1
+     - 
+     - 1.0785 to 1.0810
    * - model gain against the transistors at 207 MHz (dB)
      - within 0.5
-     - +0.018
-     - +0.031 (ff_hot_high)
+     - +0.015
+     - +0.027 (ff_hot_high)
    * - model loop phase against the transistors at 207 MHz (deg)
      - within 3
-     - -0.78
-     - -0.95 (ff_hot_high)
+     - -0.74
+     - -0.90 (ff_hot_high)
    * - sequencer bench failures and unknown outputs
      - 0
      - 0 and 0
@@ -197,9 +204,54 @@ The figures below come from ``signoff run signoff/molrodamp.toml`` in the clean 
      - 
      - 14.41 and 0.31 (slow), 15.47 and 0.15 (fast)
 
-The second-order products have no limit. The same two-tone run at slow gives a 10 MHz difference tone of -25.3 dBc, a sum tone at 410 MHz of -31.4 dBc and second harmonics at 400 and 420 MHz of -37.5 and -37.4 dBc at OUT. They lie outside the band but take part of the ADC's range.
+The second-order products have no limit. The same two-tone run at slow gives a 10 MHz difference tone of -25.6 dBc, a sum tone at 410 MHz of -32.3 dBc and second harmonics at 400 and 420 MHz of -38.4 and -38.3 dBc at OUT. They lie outside the band but take part of the ADC's range.
 
-The schematic core carries no wiring, so its gain is 8 to 11 % higher than the extracted core's and it passes 12 V/V at ss_cold_low and ss_cold_reshigh. It is given only for comparison (``signoff sim signoff/molrodamp.toml ac test --schematic --samples 0``). The model column comes from the model bench, which fits the model at each corner to that corner's extracted core.
+The noise bench also gives each device group's share of the output noise at slow (scripts/noise_groups.tcl, which sums every generator's power by the nets of the core's devices). The groups add as powers to the total.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - output noise at slow (nV/rtHz)
+     - share of the power
+   * - input device
+     - 11.37
+     - 51 %
+   * - mirror, with its source resistors
+     - 5.94
+     - 14 %
+   * - pair
+     - 5.45
+     - 12 %
+   * - x load, with its degeneration
+     - 4.99
+     - 10 %
+   * - source units and their cascodes
+     - 4.90
+     - 9 %
+   * - antenna's 4 ohm
+     - 2.57
+     - 3 %
+   * - Rz
+     - 1.56
+     - 1 %
+   * - tail
+     - 1.14
+     - 0.5 %
+   * - bias lines
+     - 0.80
+     - 0.3 %
+   * - Rf and its pull-up
+     - 0.69
+     - 0.2 %
+   * - the rest (input cascode, replica, VREF filter, test path, fixture)
+     - 0.82
+     - 0.3 %
+   * - total
+     - 15.97
+     - 
+
+The schematic core carries no wiring, so its gain is 9 to 11 % higher than the extracted core's and it passes 12 V/V at ss_cold_low and ss_cold_reshigh. It is given only for comparison (``signoff sim signoff/molrodamp.toml ac test --schematic --samples 0``). The model column comes from the model bench, which fits the model at each corner to that corner's extracted core.
 
 .. corner tables begin
 
@@ -219,68 +271,68 @@ Gain at 207 MHz and test ratio
      - test ratio, schematic
      - test ratio, extracted
    * - tt
-     - 11.12
-     - 10.14
-     - 10.16
-     - +0.018
+     - 11.06
+     - 10.04
+     - 10.05
+     - +0.015
      - 1.009
      - 1.010
    * - slow
-     - 10.20
-     - 9.42
-     - 9.45
-     - +0.021
-     - 1.077
-     - 1.073
+     - 10.11
+     - 9.30
+     - 9.32
+     - +0.018
+     - 1.076
+     - 1.072
    * - fast
-     - 11.86
-     - 10.65
-     - 10.67
-     - +0.016
-     - 0.942
-     - 0.946
+     - 11.81
+     - 10.55
+     - 10.56
+     - +0.014
+     - 0.943
+     - 0.947
    * - slow_cold
-     - 10.98
-     - 10.18
-     - 10.20
-     - +0.015
-     - 1.084
-     - 1.081
+     - 10.95
+     - 10.13
+     - 10.14
+     - +0.013
+     - 1.083
+     - 1.080
    * - fast_hot
-     - 10.45
-     - 9.31
-     - 9.33
-     - +0.022
-     - 0.949
+     - 10.33
+     - 9.14
+     - 9.16
+     - +0.018
+     - 0.950
      - 0.954
    * - ff_hot_high
-     - 9.68
-     - 8.89
-     - 8.92
-     - +0.031
-     - 1.075
-     - 1.071
+     - 9.63
+     - 8.79
+     - 8.81
+     - +0.026
+     - 1.074
+     - 1.070
    * - ss_cold_low
-     - 12.20
-     - 10.99
-     - 11.01
-     - +0.013
-     - 0.942
-     - 0.947
+     - 12.03
+     - 10.79
+     - 10.80
+     - +0.011
+     - 0.944
+     - 0.948
    * - ff_hot_reslow
-     - 9.38
-     - 8.53
-     - 8.55
-     - +0.024
+     - 9.29
+     - 8.39
+     - 8.41
+     - +0.020
      - 1.071
-     - 1.068
+     - 1.067
    * - ss_cold_reshigh
-     - 12.64
-     - 11.49
-     - 11.51
-     - +0.015
-     - 0.937
-     - 0.942
+     - 12.57
+     - 11.39
+     - 11.40
+     - +0.013
+     - 0.939
+     - 0.943
 
 Extracted core
 ~~~~~~~~~~~~~~
@@ -297,132 +349,163 @@ Extracted core
      - test ratio after test_ready
      - test_ready margin (us)
    * - tt
-     - +0.54
-     - -0.55
-     - 109.1
-     - 109.0
-     - 0.631
+     - +0.59
+     - -0.59
+     - 110.5
+     - 110.4
+     - 0.614
      - 1.009
-     - 1.70
+     - 1.69
    * - slow
-     - +0.52
-     - -0.53
-     - 103.6
-     - 106.9
-     - 0.632
-     - 1.072
-     - 1.57
-   * - fast
      - +0.57
      - -0.58
-     - 116.6
-     - 112.5
-     - 0.636
-     - 0.945
-     - 1.89
+     - 105.4
+     - 108.5
+     - 0.617
+     - 1.070
+     - 1.59
+   * - fast
+     - +0.62
+     - -0.62
+     - 117.7
+     - 113.8
+     - 0.620
+     - 0.946
+     - 1.90
    * - slow_cold
-     - +0.45
-     - -0.46
-     - 100.9
-     - 103.9
-     - 0.644
-     - 1.079
-     - 1.67
+     - +0.49
+     - -0.50
+     - 102.6
+     - 105.5
+     - 0.624
+     - 1.078
+     - 1.70
    * - fast_hot
-     - +0.68
-     - -0.68
-     - 124.3
-     - 119.0
-     - 0.618
+     - +0.73
+     - -0.72
+     - 125.2
+     - 120.2
+     - 0.606
      - 0.955
      - 1.76
    * - ff_hot_high
-     - +0.53
-     - -0.55
-     - 108.9
-     - 112.5
-     - 0.576
+     - +0.60
+     - -0.61
+     - 109.8
+     - 113.2
+     - 0.553
      - 1.073
-     - 1.30
+     - 1.35
    * - ss_cold_low
-     - +0.59
-     - -0.60
-     - 111.7
-     - 108.2
-     - 0.684
+     - +0.64
+     - -0.64
+     - 113.8
+     - 110.4
+     - 0.674
      - 0.944
-     - 2.01
+     - 2.00
    * - ff_hot_reslow
-     - +0.55
-     - -0.57
-     - 112.6
-     - 116.4
-     - 0.618
-     - 1.068
-     - 1.65
+     - +0.61
+     - -0.62
+     - 114.1
+     - 117.7
+     - 0.606
+     - 1.067
+     - 1.68
    * - ss_cold_reshigh
-     - +0.57
-     - -0.58
-     - 108.7
-     - 105.5
-     - 0.644
+     - +0.61
+     - -0.62
+     - 110.0
+     - 107.0
+     - 0.624
      - 0.941
-     - 1.71
+     - 1.70
+
+Out-of-band behaviour
+~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 100 MHz against 207 MHz (dB)
+     - 470 MHz against 207 MHz (dB)
+     - 900 MHz against 207 MHz (dB)
+     - product at 210 MHz (dB)
+     - product at 220 MHz (dB)
+     - supply to OUT at 207 MHz (V/V)
+   * - tt
+     - +1.78
+     - -4.51
+     - -12.17
+     - -20.1
+     - -43.2
+     - 0.154
+   * - slow
+     - +1.74
+     - -4.54
+     - -13.28
+     - -20.4
+     - -44.5
+     - 0.178
+   * - fast
+     - +1.87
+     - -4.63
+     - -11.64
+     - -19.9
+     - -42.2
+     - 0.139
+   * - slow_cold
+     - +1.47
+     - -3.98
+     - -11.41
+     - -19.6
+     - -43.9
+     - 0.183
+   * - fast_hot
+     - +2.27
+     - -5.34
+     - -13.46
+     - -21.8
+     - -46.1
+     - 0.163
+   * - ff_hot_high
+     - +1.81
+     - -4.83
+     - -13.47
+     - -22.7
+     - -47.6
+     - 0.166
+   * - ss_cold_low
+     - +1.94
+     - -4.73
+     - -12.00
+     - -19.5
+     - -42.3
+     - 0.183
+   * - ff_hot_reslow
+     - +1.84
+     - -4.78
+     - -12.75
+     - -21.6
+     - -45.6
+     - 0.150
+   * - ss_cold_reshigh
+     - +1.87
+     - -4.66
+     - -12.43
+     - -19.6
+     - -43.5
+     - 0.204
 
 .. corner tables end
 
 Out-of-band behaviour
 ---------------------
 
-The amplifier has no band-limit mode. Above the band its gain falls only with the forward amplifier's own roll-off, about 4 to 5 dB down at 470 MHz and 11 to 14 dB down at 900 MHz, so a strong signal outside the band reaches OUT with little loss. The design notes explain why a resistor in series with the antenna cannot help at this loop gain. The figures below have no limit. They come from ``signoff sim signoff/molrodamp.toml BENCH --corner CORNER --samples 0`` on the extracted core, one bench at one corner a run, at all nine corners. The ac bench's come from ``make plots`` at commit 842a532, and the oob and supply benches' from commit 118925f.
+The amplifier has no band-limit mode. Above the band its gain falls only with the forward amplifier's own roll-off, 4.0 to 5.3 dB down at 470 MHz and 11.4 to 13.5 dB down at 900 MHz over the nine corners, so a strong signal outside the band reaches OUT with little loss. At 100 MHz, in the FM band, the gain is 1.5 to 2.3 dB above its value at 207 MHz. The design notes explain why a resistor in series with the antenna cannot help at this loop gain. These figures have no limit. The table Out-of-band behaviour above gives them at every corner, from the ac, oob and supply benches of the same ``signoff run``, and the wideband plot below shows the gain from 10 MHz to 3 GHz.
 
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - bench
-     - tt
-     - slow
-     - fast_hot
-     - nine corners
-   * - gain at 100 MHz against 207 MHz (dB)
-     - ac
-     - +1.61
-     - +1.56
-     - +2.07
-     - +1.33 (slow_cold) to +2.07 (fast_hot)
-   * - gain at 470 MHz against 207 MHz (dB)
-     - ac
-     - -4.38
-     - -4.42
-     - -5.33
-     - -3.81 (slow_cold) to -5.33 (fast_hot)
-   * - gain at 900 MHz against 207 MHz (dB)
-     - ac
-     - -12.46
-     - -13.66
-     - -14.08
-     - -11.47 (slow_cold) to -14.08 (fast_hot)
-   * - product at 210 MHz (640 - 430 MHz) against a 10 mV tone at 207 MHz (dB)
-     - oob
-     - -19.45
-     - -19.75
-     - -20.93
-     - -18.89 (ss_cold_low) to -21.08 (ff_hot_high)
-   * - product at 220 MHz (2 x 430 - 640 MHz) against a 10 mV tone at 207 MHz (dB)
-     - oob
-     - -42.38
-     - -43.60
-     - -44.65
-     - -41.29 (fast) to -45.77 (ff_hot_high)
-   * - gain from the supply source to OUT at 207 MHz (V/V)
-     - supply
-     - 0.172
-     - 0.200
-     - 0.188
-     - 0.157 (fast) to 0.220 (ss_cold_reshigh)
-
-The oob bench drives two 10 mV tones at 430 and 640 MHz from the antenna EMF and measures OUT over a coherent window from 50 to 150 ns after the operating point (scripts/oob.tcl). Each product is given against the output of a single 10 mV tone at 207 MHz, which the same deck takes from its ac gain at 207 MHz. The second-order product at 210 MHz is the one to plan for. At about -20 dB, two 10 mV interferers at 430 and 640 MHz put as much into the band as a 1 mV signal at 210 MHz. In the printed spectrum at tt the bins next to both products lie near -62 dB, so the settling from the operating point moves them by less than 1 dB.
+The oob bench drives two 10 mV tones at 430 and 640 MHz from the antenna EMF and measures OUT over a coherent window from 50 to 150 ns after the operating point (scripts/oob.tcl). Each product is given against the output of a single 10 mV tone at 207 MHz, which the same deck takes from its ac gain at 207 MHz. The second-order product at 210 MHz is the one to plan for. At 19.5 to 22.7 dB under the reference, two 10 mV interferers at 430 and 640 MHz put about as much into the band as a 1 mV signal at 210 MHz. In a spectrum printed once at tt on an earlier core the bins next to both products lay near -62 dB, so the settling from the operating point moves them by less than 1 dB.
 
 The supply bench drives the supply source behind the fixture's 0.2 ohm with the antenna connected and its EMF at zero. The extraction holds capacitance only, so the core's rails are ideal in it, and the figure leaves out their resistance.
 
@@ -431,16 +514,16 @@ Model
 
 model/molrodamp.va describes the loop with the input stage's transconductance and its second- and third-order terms, its input capacitance, the first stage's gain and the pole at node x, the second stage into AOUT's resistance and capacitance, Cf, Rf, Rz and the load, and an excess-phase term. The model bench measures every parameter on the extracted core at the corner it is given and fits the excess phase to the forward gain at 174, 207 and 240 MHz. The architecture page gives the equations and how each parameter is measured.
 
-The model's gain at 207 MHz follows the transistors within 0.04 dB and its loop phase within 1 degree at every corner (columns in the tables above). Its distortion is less exact. The bench also runs the im3 bench's two 10 mV tones on both, and the model's 10 MHz difference tone agrees within 0.5 dB at every corner, but its IM3 lies between 2.3 dB above and 6.1 dB below the transistors' (-67.0 against -60.9 dBc at slow). The design notes give what is left out.
+The model's gain at 207 MHz follows the transistors within 0.03 dB and its loop phase within 1 degree at every corner (columns in the tables above). Its distortion is less exact. The bench also runs the im3 bench's two 10 mV tones on both, and the model's 10 MHz difference tone agrees within 0.7 dB at every corner, but its IM3 lies between 3.9 dB above and 5.3 dB below the transistors' (-67.8 against -63.8 dBc at slow, from ``signoff sim signoff/molrodamp.toml model`` at each corner). The design notes give what is left out.
 
-``make records`` uses the model at the slow corner for what CI cannot hold, IM3 against input level and a long two-tone spectrum. doc/records/model_slow.rst holds the results with the command that made them. Read its IM3 for the slope against level, which is third order from 1 to 10 mV a tone, not for the level, which is about 6 dB better than the transistors'.
+``make records`` uses the model at the slow corner for what CI cannot hold, IM3 against input level and a long two-tone spectrum. doc/records/model_slow.rst holds the results with the command that made them. Read its IM3 for the slope against level, which is third order from 1 to 10 mV a tone, not for the level, which is about 5 dB better than the transistors'.
 
 Plots
 -----
 
 ``make plots`` draws these from runs of the extracted core (scripts/plots.tcl, which needs gnuplot). Each title names its bench, its corner and the commit it was drawn from. The gain curves come from the ac bench at every corner, in V/V over the band and in dB from 10 MHz to 3 GHz, the noise density from the noise bench at slow over the band it sweeps, the spectrum from the im3 bench's waveform at slow and the loop gain from the stab bench at tt in both modes.
 
-In the two-tone spectrum the 10 MHz difference tone and the second-order products at 400 to 420 MHz stand well above the third-order products at 190 and 220 MHz. The bins between them fall from about -53 dBc at 20 MHz roughly as 1/f. The tones start at the operating point, as the specification's test asks, and the DC loop's own settling from that start leaks into the window. A copy of the im3 deck run once for 1.1 us at slow outside CI gave -62.3 dBc of IM3 measured from 1 us, against -60.9 dBc in the specification's window.
+In the two-tone spectrum the 10 MHz difference tone and the second-order products at 400 to 420 MHz stand well above the third-order products at 190 and 220 MHz. The bins between them fall from about -53 dBc at 20 MHz roughly as 1/f. The tones start at the operating point, as the specification's test asks, and the DC loop's own settling from that start leaks into the window. A copy of the im3 deck run once for 1.1 us at slow outside CI, on an earlier core, gave -62.3 dBc of IM3 measured from 1 us, against -60.9 dBc in the specification's window at the time. It was not run again on the present core.
 
 .. image:: gain_corners.png
 
@@ -455,11 +538,11 @@ In the two-tone spectrum the 10 MHz difference tone and the second-order product
 Power and area
 --------------
 
-The amplifier takes 14.7 mW at tt and 1.8 V (8.17 mA), most of it in the input stage (3.6 mA), its x load (1.4 mA) and the second stage's tail (2.7 mA). The drawn core is 349 x 122 um (42,686 um2). The bias block and the test path are not drawn. The sequencer synthesises to 80 cells (861 um2) on sky130hd.
+The amplifier takes 17.8 mW at tt and 1.8 V (9.89 mA), most of it in the input stage (4.9 mA), its x load (1.7 mA) and the second stage's tail (2.7 mA). The drawn core is 349 x 122 um (42,686 um2). The bias block and the test path are not drawn. The sequencer synthesises to 80 cells (861 um2) on sky130hd.
 
 .. image:: molrodamp_core_layout.png
 
 What is not met
 ---------------
 
-The stretch row for noise (16 nV/rtHz) is missed at 17.9 nV/rtHz. The stretch row for IM3 (-60 dBc) is met at -60.9 dBc. The design's own goal of a test ratio of 0.93 to 1.07, which leaves room inside the specification's 0.9 to 1.1, is missed at the corners with res and cap high (up to 1.081) after three recorded attempts. signoff/pending lists both with their reasons, and the design notes give the attempts.
+Both stretch rows are met, noise at 15.97 nV/rtHz against 16 and IM3 at -63.8 dBc against -60. The noise's margin is only 0.2 %, and capacitance added on RFIN later raises it. The design's own goal of a test ratio of 0.93 to 1.07, which leaves room inside the specification's 0.9 to 1.1, is missed at the corners with res and cap high (up to 1.080) after three recorded attempts. signoff/pending lists it with its reason, and the design notes give the attempts. The goal of 12 mW for the power in the plan is missed at 17.8 mW, the price of the lower noise. The limit of 20 mW holds.

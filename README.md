@@ -41,7 +41,7 @@ Both configurations end in SIGNOFF PASS, and both stretch rows are met. The desi
 
 The output noise at slow fell from 17.9 to 15.97 nV/rtHz. The first stage now runs 6.6 mA instead of 5.0 mA, and the second stage's nfet mirror is degenerated with 50 ohm of res_high_po in each source. The noise bench prints the share of each device group (scripts/noise_groups.tcl), and at slow the input device gives 11.4 nV/rtHz of it, the mirror 5.9, the pair 5.4, the x load 5.0, the source units 4.9 and the antenna's 4 ohm 2.6. The power rose from 14.7 to 17.8 mW. Cf was trimmed to 10 x 9.7 um to centre the gain again, which left the noise 0.2 % under the stretch row. doc/design-notes.rst gives the attempts.
 
-The schematic core carries no wiring and gives 8 to 11 % more gain than the extracted core, so it passes 12 V/V at ss_cold_low and ss_cold_reshigh. It is kept for comparison only. The extracted wiring adds about 540 fF to node x, 260 fF to AOUT and 120 fF to RFIN, 10.6 fF of it across Cf.
+The schematic core carries no wiring and gives 9 to 11 % more gain than the extracted core, so it passes 12 V/V at ss_cold_low and ss_cold_reshigh. It is kept for comparison only. The extracted wiring adds about 540 fF to node x, 260 fF to AOUT and 120 fF to RFIN, 10.6 fF of it across Cf.
 
 The loop-gain bench also prints the loop gain at 207 MHz and the gain margin of both loops. On the extracted core, with the antenna, \|L(207 MHz)\| is 0.71 at -80.8 degrees at tt, 0.90 at -80.6 degrees at slow_cold and 0.50 at -82.6 degrees at fast_hot. The gain margin is 22.4 dB at worst (slow_cold) with the antenna.
 
