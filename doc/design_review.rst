@@ -141,3 +141,37 @@ Once the specification stood on the extracted core, the plan for the work beyond
      - minor
      - Moot for Rin, since no band-limit mode is built. EN is to go through the sequencer, which drops ready and test_ready before any change and counts the wake time.
      - None yet. The power-down mode and its enable are not built.
+
+Review of the noise changes
+---------------------------
+
+The first stage's current rose from 5.0 to 6.6 mA, the second stage's mirror was degenerated and Cf was trimmed, which changes the plan's power budget and the second stage. A reviewer who had no part in the change got only the specification, the plan and the architecture page as built, and worked the change by hand arithmetic and single-device runs of the kit's models. The table keeps its findings. Cases it found sound include the mirror's and the pair's headroom at the bottom and top of AOUT's swing at slow_cold, fast_hot and ff_hot_high, the source stack at every corner, the power (17.8 mW against 20), the noise by group (its own scaling gave about 15.7 nV/rtHz), the test ratio's dependence on the loop gain and the wiring's current density. It did not work IM3, the loop's phase or the gain rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 25 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - At 67 uA a source unit needs VBP of about 0.27 V and VBPC of about 0.10 V at slow_cold, so the nfet that sinks the VBPC line's current cannot keep its Vdsat plus 50 mV.
+     - major
+     - BIAS_FIX_TEXT
+     - BIAS_RUN_TEXT
+   * - The architecture page gave the tail's Vsd at slow_cold as about 0.22 V. With x 20 mV higher it is about 0.20 V against a Vdsat of 0.11 V, 87 mV above it at rest by the review's figures.
+     - minor
+     - The page now gives 0.20 V.
+     - An operating point of the schematic core at slow_cold gave the tail 0.203 V against a Vdsat of 0.107 V.
+   * - A supply that lands on the straps away from the pins carries up to 9.5 mA on the second stage's 5 um VDD strap or the 6.5 um end of the input array's VSS strap.
+     - minor
+     - None in the core. The architecture page says where to connect the supplies, and the top level's drawing must land them at the pins.
+     - None yet. The top level is not drawn.
+   * - The architecture page said the change brought the noise under the stretch row without a figure or a run.
+     - minor
+     - The page gives 15.97 nV/rtHz from the noise bench at slow.
+     - noise and noise_stretch at slow in ``signoff run``: 15.97 nV/rtHz.
+   * - The architecture page called the VREF replica tenth-size, but it is 4 of 36 fingers and one of ten units, fed 201 uA against 1.7 mA, so x sits 11 to 14 mV under VREF and the current split rests on the pair's offset.
+     - minor
+     - The page now gives the replica's ratio and says that the split rests on the pair's offset.
+     - None. The split is read from the schematic's operating point (x 14.8 mV under VREF at slow_cold).
