@@ -22,8 +22,9 @@ xn_tail_sink tail_sink mirror_gate VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=3
 xn_source_sink vbp_raw mirror_gate VSS VSS sky130_fd_pr__nfet_01v8 w=53.35 l=1 nf=5 ad=9.28 as=9.28 pd=65.76 ps=65.76
 
 * sink the cascode bias leg
-* eight fingers of 10.67 um, 107 uA, drain down to 0.16 V
-xn_bias_sink vbpc_raw mirror_gate VSS VSS sky130_fd_pr__nfet_01v8 w=85.36 l=1 nf=8 ad=12.38 as=15.47 pd=87.68 ps=109.6
+* Sink this leg at the replicas' drain, not at VBPC, because VBPC falls to 0.06 V at ss and 0 C.
+* eight fingers of 10 um, 107 uA with its drain at 0.64 to 0.85 V
+xn_bias_sink bias_drain mirror_gate VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * mirror the source unit, low-voltage cascode
 * one source unit, 13 uA/um as in the core
@@ -39,9 +40,20 @@ xp_source_cascode vbp_raw vbpc_raw source_drain VDD sky130_fd_pr__pfet_01v8 w=5 
 * two source units, 107 uA
 xp_triode_1 triode_drain vbp_raw VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xp_triode_2 triode_drain vbp_raw VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* cascode length at 57 uA/um, its extra overdrive adds the rest of the units' Vsd
-xp_bias_diode_1 vbpc_raw vbpc_raw triode_drain VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xp_bias_diode_2 vbpc_raw vbpc_raw triode_drain VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+* cascode length at 56 uA/um, its extra overdrive adds the rest of the units' Vsd
+* Make these 0.96 um wide, because at 0.6 to 0.84 V of Vsd they need more width than
+* a diode at 1.3 V for the same Vsg, and 0.96 um gives VBPC at slow as the diodes did.
+xp_bias_replica_1 bias_drain vbpc_raw triode_drain VDD sky130_fd_pr__pfet_01v8 w=0.96 l=0.15 nf=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5
+xp_bias_replica_2 bias_drain vbpc_raw triode_drain VDD sky130_fd_pr__pfet_01v8 w=0.96 l=0.15 nf=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5
+
+* close the replicas' loop through a follower
+* Drive the replicas' gates one Vgs below their drain, so that the sink sits 0.6 V up
+* while VBPC stays where the cascodes need it.
+* lvt, Vgs near 0.6 V, keeps the replicas 90 mV above Vdsat at fast_hot
+* 3 to 13 uA, its low gm keeps the loop's pole at VBPC dominant
+xn_bias_follower VDD bias_drain vbpc_raw VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 20 kohm, a resistor needs no headroom
+xr_bias_follower vbpc_raw VSS VSS sky130_fd_pr__res_high_po_0p35 l=19
 
 * mirror the tail
 * four tail fingers at 0.75 uA/um, 1/90 of the tail
