@@ -347,3 +347,62 @@ Cf (um)        gain, ff_hot_reslow  gain, ss_cold_reshigh  noise at slow
 =============  ===================  =====================  ===============
 
 Cf is now 10 x 9.7 um, which leaves 4.9 % of margin at the low end and 5.1 % at the high end. The output noise scales with the gain, so the trim took it to 15.97 nV/rtHz, 0.2 % under the stretch row. Any capacitance that later work adds on RFIN raises it past the stretch row, and the whole IP's Cf trim must weigh the two again.
+
+VBPC's sink in triode at slow_cold
+----------------------------------
+
+The bias block's two diode replicas of the source cascode (w=0.7, l=0.15) drew their current straight out of VBPC through the nfet sink. At slow_cold VBPC is only 0.093 V, because the cascodes' pfet_01v8 has a threshold near 1 V at ss and 0 C and the units need about 0.45 V of Vsd. The sink had 0.093 V of Vds against a Vdsat of 0.097 V, so it sat in triode and carried 94 uA instead of about 106 uA. At slow it had 0.122 V against 0.118 V. The plan's headroom rule asks for Vdsat + 50 mV.
+
+The sink now works at the replicas' drain. The replicas are no longer diodes. An lvt nfet follower (w=4, l=0.5) drives their gates, which are VBPC, one Vgs below their drain, and a 20 kohm res_high_po is its load. The sink sits at 0.64 to 0.85 V, and the follower and the resistor need no headroom at VBPC. Nothing in the core or its drawing changed. Raising VBPC itself was not tried. It needs other cascodes in the core, either pfet_01v8_lvt, whose models in the kit start at l=0.35 um, or wider ones at lower overdrive, and either one moves node x and has to be redrawn beside the units.
+
+These attempts were run on the schematic with an operating-point deck that prints each bias device's Vds and Vdsat, through a scratch copy of the configuration with it as a bench (``signoff sim CONFIG biasop --corner CORNER --samples 0 --schematic``). Neither the deck nor the copy is kept.
+
+=============================================  ==================================================================
+attempt                                        result
+=============================================  ==================================================================
+replicas 0.7 um, nfet_01v8 follower            VBPC fell to 0 V at slow_cold and slow. At 0.6 V less Vsd than a
+(w=2, l=0.5)                                   diode, the replicas could not carry 107 uA even with their gates
+                                               at 0 V, and the follower turned off.
+replicas 0.84 to 1.65 um, the same follower    VBPC came back (0.073 V at slow_cold with 1.3 um), but the
+                                               follower's Vgs reached 0.8 V at tt, and with 1.2 um the replicas
+                                               had 0.40 V of Vsd against a Vdsat of 0.48 V at fast_hot.
+lvt follower (w=4, l=0.5), replicas 0.92 um    VBPC at tt as before (0.193 V), and 12 mV lower at slow. The
+                                               output noise at slow rose from 15.973 to 15.979 nV/rtHz, mostly
+                                               in the source units.
+replicas 0.96 um (built)                       VBPC at slow as before (0.123 V), and the noise unchanged.
+=============================================  ==================================================================
+
+The sink also went from 85.36 to 80 um. At 0.8 V of Vds instead of 0.19 V, its output conductance raised its current from 106 to 113 uA at tt.
+
+VBPC cannot follow the diodes' figures at every corner. The old VBPC at slow_cold and ss_cold_low was held up by the current that the sink lost in triode, and with the sink's full current it falls by 24 and 30 mV there. That gives the units more margin and the cascodes less. The table gives the operating point of the schematic before and after, as Vds minus Vdsat for the source units and their cascodes.
+
+=============  ============  ============  ======================  ==================  ===================
+corner         VBPC (V)      sink Vds (V)  sink Vdsat (V)          units' margin (mV)  cascodes' margin
+               before/after  before/after  before/after            before/after        (mV) before/after
+=============  ============  ============  ======================  ==================  ===================
+slow_cold      0.093 0.069   0.093 0.641   0.097 0.097             58.3 78.4           182.0 161.4
+slow           0.123 0.123   0.122 0.695   0.118 0.118             78.9 78.2           108.1 108.8
+ss_cold_low    0.091 0.061   0.091 0.639   0.097 0.097             55.9 81.0           188.2 162.5
+tt             0.193 0.204   0.193 0.821   0.105 0.105             99.6 91.1           206.4 215.0
+fast_hot       0.264 0.249   0.263 0.849   0.117 0.117             108.5 119.8         155.4 144.2
+=============  ============  ============  ======================  ==================  ===================
+
+The other sinks, the mirror and its cascode kept their margins within 1 mV. The bias block's tail mirror (xp_tail), whose cascode also takes VBPC, gained up to 25 mV and lost 8 mV at tt, with at least 428 mV left. The replicas keep 91 mV above their Vdsat at fast_hot and at least 200 mV at the other four corners. The units lose 0.7 mV at slow and 8.5 mV at tt, and the cascodes lose 11 to 26 mV at slow_cold, ss_cold_low and fast_hot, though they keep at least 108 mV everywhere.
+
+The amplifier's figures on the extracted core, one bench at one corner (``signoff sim signoff/molrodamp.toml BENCH --corner CORNER --samples 0``), moved by 0.2 % or less:
+
+=========================  =================  ========  ========
+figure                     corner             before    after
+=========================  =================  ========  ========
+gain_207 (V/V)             tt                 10.035    10.035
+gain_207 (V/V)             ff_hot_reslow      8.390     8.389
+gain_207 (V/V)             ss_cold_reshigh    11.387    11.389
+vout_avg_nv (nV/rtHz)      slow               15.9733   15.9729
+test ratio                 slow_cold          1.0799    1.0799
+pm_antenna_deg (deg)       slow_cold          102.58    102.54
+p_mw (mW)                  tt                 17.807    17.828
+im3_dbc (dBc)              slow               -63.84    -63.84
+settle_us (us)             slow_cold          2.030     2.034
+=========================  =================  ========  ========
+
+The follower's 10 uA at tt costs 0.02 mW.
