@@ -8,7 +8,7 @@ Loop
 
 The antenna drives RFIN directly. The input stage is a cascoded common-source nfet_01v8 (w=560, l=0.25) at 4.9 mA and about 8.7 uA/um, in moderate inversion, with its drain held at about 0.41 V by the cascode. It drives node x, which is loaded by a diode-connected nfet of the same kind and length (w=180, 1.7 mA) with 20 ohm of source degeneration, so the first stage has a flat gain A1 of about 4.2 with its pole near 1.1 GHz at tt. The degeneration is ten res_high_po units of 200 ohm in parallel. A pfet current source of 98 cascoded units of 67 uA feeds the input and the load.
 
-The second stage is a pfet_01v8_lvt differential pair (w=900, l=0.5 each, wells on the tail) with an nfet_01v8 mirror load (w=112, l=0.3 a side) and a 2.7 mA tail at 0.75 uA/um. Each side of the mirror has 50 ohm of res_high_po in its source, which cuts the mirror's noise at AOUT by about 40 %. The drop across it is bounded by the pair's headroom above da at the fast, hot corners and by the output unit's headroom at the bottom of AOUT's swing. One input is x. The other, VREF, comes from a tenth-size replica of the degenerated load with one degeneration unit, fed from the same pfet units, filtered by 7.9 kohm and held by a 10 pF MOS capacitor. AOUT, the second stage's output, is the only node that integrates in the band, and the second stage's gain at 207 MHz is about 5 at tt.
+The second stage is a pfet_01v8_lvt differential pair (w=900, l=0.5 each, wells on the tail) with an nfet_01v8 mirror load (w=112, l=0.3 a side) and a 2.7 mA tail at 0.75 uA/um. Each side of the mirror has 50 ohm of res_high_po in its source, which cuts the mirror's noise at AOUT by about 40 %. The drop across it is bounded by the pair's headroom above da at the fast, hot corners and by the output unit's headroom at the bottom of AOUT's swing. One input is x. The other, VREF, comes from a replica of the degenerated load (4 of the load's 36 fingers and one of its ten degeneration units, fed 201 uA by three of the same pfet units against the load's 1.7 mA), filtered by 7.9 kohm and held by a 10 pF MOS capacitor. AOUT, the second stage's output, is the only node that integrates in the band, and the second stage's gain at 207 MHz is about 5 at tt.
 
 Cf (a 10 x 9.7 um MIM, about 0.2 pF) and Rf (sixteen res_high_po segments, 300 kohm) return from FB to RFIN, and FB is AOUT at the top level. Rz (200 ohm) feeds OUT and the 1 pF ADC. A 0.4 uA pull-up into RFIN sets AOUT about 0.14 V below the input's Vgs.
 
@@ -50,8 +50,9 @@ pole at x above 1.5 GHz                   About 1.1 GHz at tt and 1.0 GHz at slo
                                           the pair's gate capacitance and the wiring. The loop phase at 207 MHz
                                           stays between -77 and -83 degrees.
 tail of 2.5 to 3 mA, cascoded sources     2.7 mA tail at 0.75 uA/um without a cascode, on its own line VBT. At
-                                          slow_cold the pair's source sits about 0.22 V below VDD, which leaves
-                                          room for one low-Vdsat device only.
+                                          slow_cold the pair's source sits about 0.20 V below VDD (0.203 V
+                                          against a Vdsat of 0.107 V in an operating point of the schematic),
+                                          which leaves room for one low-Vdsat device only.
 pfet pair                                 pfet_01v8_lvt. pfet_01v8 needs about 1 V of Vsg at l=0.5, which leaves
                                           no room for a tail at 1.75 V.
 VREF from a replica                       The same, held by 10 pF. With the first 1.9 pF, the pair's own gate
@@ -88,8 +89,9 @@ current split from the replica ratio      The replica's 3 units of 101 into four
                                           to about 1.7 and 4.9 mA, the currents the page gives.
 input stage and x load at 4 to 5 mA,      6.6 mA, and 17.8 mW at tt. The first stage's current is the only
 power goal of 12 mW                       lever on the input device's channel noise that does not add gate
-                                          capacitance, and it brought the noise at slow under the stretch
-                                          row. The limit of 20 mW holds.
+                                          capacitance. With the mirror below, it brought the noise at slow to
+                                          15.97 nV/rtHz (noise bench, signoff run), under the stretch row of
+                                          16. The limit of 20 mW holds.
 nfet mirror load                          nfet_01v8 at l=0.3, 112 um a side, with 50 ohm of res_high_po in
                                           each source. The undegenerated 80 um mirror gave 18 % of the noise
                                           power at slow. The drop across the resistors is bounded by the

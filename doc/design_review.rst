@@ -145,7 +145,7 @@ Once the specification stood on the extracted core, the plan for the work beyond
 Review of the noise changes
 ---------------------------
 
-The first stage's current rose from 5.0 to 6.6 mA, the second stage's mirror was degenerated and Cf was trimmed, which changes the plan's power budget and the second stage. A reviewer who had no part in the change got only the specification, the plan and the architecture page as built, and worked the change by hand arithmetic and single-device runs of the kit's models. The table keeps its findings. Cases it found sound include the mirror's and the pair's headroom at the bottom and top of AOUT's swing at slow_cold, fast_hot and ff_hot_high, the source stack at every corner, the power (17.8 mW against 20), the noise by group (its own scaling gave about 15.7 nV/rtHz), the test ratio's dependence on the loop gain and the wiring's current density. It did not work IM3, the loop's phase or the gain rows.
+The first stage's current rose from 5.0 to 6.6 mA, the second stage's mirror was degenerated and Cf was trimmed, which changes the plan's power budget and the second stage. A reviewer who had no part in the change got only the specification, the plan and the architecture page as built, and worked the change by hand arithmetic and single-device runs of the kit's models. The table keeps its findings, with what was done. The fix of the first finding, a new way to make VBPC inside the bias block, was not reviewed again by a separate reviewer. Cases it found sound include the mirror's and the pair's headroom at the bottom and top of AOUT's swing at slow_cold, fast_hot and ff_hot_high, the source stack at every corner, the power (17.8 mW against 20), the noise by group (its own scaling gave about 15.7 nV/rtHz), the test ratio's dependence on the loop gain and the wiring's current density. It did not work IM3, the loop's phase or the gain rows.
 
 .. list-table::
    :header-rows: 1
@@ -157,8 +157,8 @@ The first stage's current rose from 5.0 to 6.6 mA, the second stage's mirror was
      - Test or run, and its state
    * - At 67 uA a source unit needs VBP of about 0.27 V and VBPC of about 0.10 V at slow_cold, so the nfet that sinks the VBPC line's current cannot keep its Vdsat plus 50 mV.
      - major
-     - BIAS_FIX_TEXT
-     - BIAS_RUN_TEXT
+     - The sink now works above VBPC. The VBPC replicas' gates are VBPC, driven by an lvt nfet follower one Vgs below the replicas' drain, and the sink sits at that drain. The core is unchanged.
+     - An operating point of the schematic with the old bias block gave the sink 0.093 V against a Vdsat of 0.097 V at slow_cold, so it ran in triode at 94 uA instead of 106 uA. With the new one the sink has 0.64 to 0.85 V against 0.097 to 0.117 V at slow_cold, slow, ss_cold_low, tt and fast_hot, and every row of ``signoff run`` holds. The follower's loop was checked once outside CI by plain ngspice AC runs (phase margin 101 to 124 degrees), and its start-up is in the startup bench at every corner.
    * - The architecture page gave the tail's Vsd at slow_cold as about 0.22 V. With x 20 mV higher it is about 0.20 V against a Vdsat of 0.11 V, 87 mV above it at rest by the review's figures.
      - minor
      - The page now gives 0.20 V.
