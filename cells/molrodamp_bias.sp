@@ -50,7 +50,7 @@ xp_bias_replica_2 bias_drain vbpc_raw triode_drain VDD sky130_fd_pr__pfet_01v8 w
 * Drive the replicas' gates one Vgs below their drain, so that the sink sits 0.6 V up
 * while VBPC stays where the cascodes need it.
 * lvt, Vgs near 0.6 V, keeps the replicas 90 mV above Vdsat at fast_hot
-* 3 to 13 uA, its low gm keeps the loop's pole at VBPC dominant
+* 3 to 16 uA over the corners, its low gm keeps the loop's pole at VBPC dominant
 xn_bias_follower VDD bias_drain vbpc_raw VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 20 kohm, a resistor needs no headroom
 xr_bias_follower vbpc_raw VSS VSS sky130_fd_pr__res_high_po_0p35 l=19

@@ -34,7 +34,7 @@ VBT       the second stage's tail (pfet_01v8, l=0.5) at 0.75 uA/um, low Vdsat
 VBNC      the input stage's cascode, from a replica of the input and cascode
 ========  ====================================================================
 
-VBPC must sit low, at 0.069 V at slow_cold and 0.204 V at tt in an operating-point run of the schematic, because the cascodes' pfet_01v8 has a threshold near 1 V at ss and 0 C and the units need about 0.45 V of Vsd. Two source units run in triode at about 80 % of their saturated current, and two short replicas of the cascode (w=0.96, l=0.15) carry their 107 uA down to an nfet sink. The replicas' gates are VBPC, and an lvt nfet follower drives them one Vgs, about 0.6 V, below the replicas' drain. The sink therefore works at 0.64 to 0.85 V instead of at VBPC, and the replicas stay in saturation. The follower's 20 kohm load needs no headroom. The loop through the replicas and the follower has a DC gain of 5.7 to 7.6 and a phase margin of 101 to 124 degrees at tt, slow_cold and fast_hot. These figures come from plain ngspice AC runs of the whole amplifier's schematic, with the loop broken at the follower's gate by a 1 GH choke, made once outside CI and not kept as a bench.
+VBPC must sit low, at 0.069 V at slow_cold and 0.204 V at tt in an operating-point run of the schematic, because the cascodes' pfet_01v8 has a threshold near 1 V at ss and 0 C and the units need about 0.45 V of Vsd. Two source units run in triode at about 80 % of their saturated current, and two short replicas of the cascode (w=0.96, l=0.15) carry their 107 uA down to an nfet sink. The replicas' gates are VBPC, and an lvt nfet follower drives them one Vgs, about 0.6 V, below the replicas' drain. The sink therefore works at 0.64 to 0.92 V instead of at VBPC, and the replicas stay in saturation. The follower carries 3 to 16 uA over the corners, and its 20 kohm load needs no headroom. The loop through the replicas and the follower is a feedback loop of its own, so the bench biasloop measures it at every corner by Tian's probe at the follower's gate, in a copy of the bias block that scripts/biasloop.tcl makes from the simulated netlist, and the row pm_bias holds its phase margin to at least 45 degrees. Its phase stays above -150 degrees up to 200 GHz, so it has no gain margin to print, and the bench prints the lowest phase instead. The follower's load stays connected, so a power-down mode that pulls VBPC to VDD must open it, or it draws about 0.1 mA.
 
 Departures from the first plan
 ------------------------------

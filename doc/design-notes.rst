@@ -406,3 +406,8 @@ settle_us (us)             slow_cold          2.030     2.034
 =========================  =================  ========  ========
 
 The follower's 10 uA at tt costs 0.02 mW.
+
+VBNC replica's unit short of headroom at slow
+---------------------------------------------
+
+The unit that feeds the VBNC replica runs on VBP like the core's source units, and since the first stage's current rose it carries 67 uA into a replica at 13 uA/um, where the core's cascode runs at 8.7 uA/um. The replica's Vgs, and with it VBNC, sits high (1.31 V at slow), so the unit keeps only 29 mV over its Vdsat at slow_cold and falls 5 mV under it at slow, where it carries 65 uA instead of 68 uA (operating points of the schematic through ``signoff sim ... --schematic``). A replica of 10 um in two fingers lowered VBNC by 40 mV and gave the unit 35 mV at slow, but the input's Vds fell to 0.35 V at fast_hot and the gain at ff_hot_reslow from 8.39 to 8.34 V/V, so it was not kept. A VBNC generator that takes its current from its own low-Vdsat source, not from a source unit, would fix both, and it is left open in signoff/pending.

@@ -175,3 +175,34 @@ The first stage's current rose from 5.0 to 6.6 mA, the second stage's mirror was
      - minor
      - The page now gives the replica's ratio and says that the split rests on the pair's offset.
      - None. The split is read from the schematic's operating point (x 14.8 mV under VREF at slow_cold).
+
+The new way to make VBPC was then reviewed by a second reviewer who had no part in it, given the specification, the plan, the architecture page and the bias block's schematic. It worked the bias block alone with its own decks at six corners, over 40 mismatch seeds a corner, from supply ramps and forced starting states, and found no second operating point, headroom of at least 114 mV on every device of the new loop, and negligible noise on VBPC in the band.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 25 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - The loop through the VBPC replicas and their follower is a feedback loop whose stability was shown only once, outside CI.
+     - major
+     - A bench biasloop opens the loop at the follower's gate with Tian's probe in a copy of the simulated bias block, and the row pm_bias holds its phase margin to at least 45 degrees at every corner.
+     - pm_bias in ``signoff run`` at every corner. The bench gave 98.4 degrees at tt, 122.0 at slow_cold, 108.7 at slow, 112.2 at fast_hot and 100.3 at fast (``signoff sim``).
+   * - The phase margins first quoted for that loop left out the follower's gate load, 2 to 3 degrees too high.
+     - minor
+     - Tian's probe keeps every load, and the architecture page now takes its figures from the bench.
+     - The same runs, which agree with the reviewer's figures with the gate load kept (98.4 degrees at tt).
+   * - The follower's current and the sink's drain voltage were given over too narrow a range (3 to 13 uA, 0.64 to 0.85 V), because the fast corner was left out.
+     - minor
+     - The comment and the page now give 3 to 16 uA and 0.64 to 0.92 V.
+     - Not a run of the project's. The reviewer's operating points at six corners.
+   * - If a later power-down mode pulls VBPC to VDD, the follower's 20 kohm load draws about 0.1 mA against the plan's 1 uA.
+     - minor
+     - None now. The architecture page says that the power-down mode must open that load.
+     - None yet. The power-down mode is not built.
+   * - Outside the change, the unit that feeds the VBNC replica (xp_replica_source) keeps only 29 mV over its Vdsat at slow_cold and falls 5 mV under it at slow, against the 50 mV the plan asks. The replica runs at 13 uA/um, denser than the core's cascode at 8.7 uA/um since the first stage's current was raised, so VBNC sits high.
+     - minor
+     - Not fixed. A replica of 10 um in two fingers gave 35 mV at slow but moved the input's Vds down to 0.35 V at fast_hot and the gain down by 0.6 % at ff_hot_reslow, so it was not kept. signoff/pending lists it.
+     - An operating point of the schematic at slow and slow_cold with the bias block as built. Every row of ``signoff run`` holds.

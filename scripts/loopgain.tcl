@@ -161,7 +161,7 @@ proc interpolate {x0 x1 y0 y1 x} {
 # band centre, and the gain margin where the phase first falls through -180
 # degrees. Magnitudes are interpolated as logarithms, and everything in log
 # frequency.
-proc measure {mode frequencies gains} {
+proc measure {mode frequencies gains {with_gain_margin 1}} {
     global start_phase_limit band_centre degrees_per_radian
 
     # Convert to magnitude and unwrapped phase
@@ -242,6 +242,12 @@ proc measure {mode frequencies gains} {
     set magnitude [expr {exp([interpolate $x0 $x1 $y0 $y1 $x])}]
     set phase [interpolate $x0 $x1 [lindex $phases $k] [lindex $phases $k+1] $x]
 
+    # Give the lowest phase instead where the loop need not reach -180 degrees
+    if {!$with_gain_margin} {
+        return [dict create margin $margin crossover $crossover magnitude $magnitude phase $phase \
+            lowest_phase [tcl::mathfunc::min {*}$phases]]
+    }
+
     # Find the first fall of the phase through -180 degrees
     set fall -1
     for {set k 0} {$k < $count - 1} {incr k} {
@@ -271,11 +277,29 @@ proc measure {mode frequencies gains} {
 proc main {arguments} {
     global env modes
 
+    # Read the modes to measure, and whether the phase must reach -180 degrees
+    set with_gain_margin 1
+    while {[string match -* [lindex $arguments 0]]} {
+        set option [lindex $arguments 0]
+        if {$option eq "-modes"} {
+            set modes [lindex $arguments 1]
+            set arguments [lrange $arguments 2 end]
+            if {[llength $modes] == 0 || ![regexp {^[a-z_ ]+$} $modes]} {
+                error "-modes needs one or more mode names, not \"$modes\""
+            }
+        } elseif {$option eq "-phase-only"} {
+            set with_gain_margin 0
+            set arguments [lrange $arguments 1 end]
+        } else {
+            error "unknown option $option"
+        }
+    }
+
     # Find the run folder
     if {[llength $arguments] == 1} {
         set folder [lindex $arguments 0]
     } elseif {[llength $arguments] > 1} {
-        error "usage: loopgain.tcl ?folder?"
+        error "usage: loopgain.tcl ?-modes names? ?-phase-only? ?folder?"
     } elseif {[info exists env(SIGNOFF_DIR)]} {
         set folder $env(SIGNOFF_DIR)
     } else {
@@ -285,18 +309,22 @@ proc main {arguments} {
         error "$folder: folder not found"
     }
 
-    # Measure both modes
+    # Measure every mode
     set figures {}
     foreach mode $modes {
         set voltage [load [file join $folder stab_${mode}_voltage.txt] {v(fb) v(aout)}]
         set current [load [file join $folder stab_${mode}_current.txt] {i(vprobe)}]
         check_frequencies $voltage $current
-        set result [measure $mode [dict get $voltage frequencies] [loop_gain $mode $voltage $current]]
+        set result [measure $mode [dict get $voltage frequencies] [loop_gain $mode $voltage $current] $with_gain_margin]
         lappend figures [format "pm_%s_deg = %.2f" $mode [dict get $result margin]]
         lappend figures [format "crossover_%s_mhz = %.2f" $mode [expr {[dict get $result crossover] / 1e6}]]
         lappend figures [format "loop_mag_%s = %.4f" $mode [dict get $result magnitude]]
         lappend figures [format "loop_phase_%s_deg = %.2f" $mode [dict get $result phase]]
-        lappend figures [format "gm_%s_db = %.2f" $mode [dict get $result gain_margin]]
+        if {$with_gain_margin} {
+            lappend figures [format "gm_%s_db = %.2f" $mode [dict get $result gain_margin]]
+        } else {
+            lappend figures [format "phase_lowest_%s_deg = %.2f" $mode [dict get $result lowest_phase]]
+        }
     }
 
     # Print only once every figure exists

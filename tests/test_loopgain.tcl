@@ -332,6 +332,15 @@ stab_write_both $folder $loop_60 $loop_two_poles
 expect_failure "loopgain test mode never at -180 degrees" loopgain.tcl [list $folder] \
     {test: the phase of T does not fall through -180 degrees}
 
+# Measure that loop's phase margin alone, as the bias loop bench asks
+expect_figures "loopgain phase only, one mode" loopgain.tcl [list -modes test -phase-only $folder] {
+    pm_test_deg 60.0 0.05
+    crossover_test_mhz 250.0 0.2
+}
+expect_failure "loopgain phase only, mode without files" loopgain.tcl [list -modes bias -phase-only $folder] \
+    {stab_bias_voltage.txt}
+expect_failure "loopgain unknown option" loopgain.tcl [list -margin $folder] {unknown option -margin}
+
 # Compare with the open loop of the ideal ngspice case
 set ideal [file join $root tests cases loopgain_ideal]
 set expected {}

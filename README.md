@@ -102,7 +102,7 @@ On a fresh machine, run the commands below from the project's root.
 | `make phantom` | runs copies of the ac bench (tt, slow_cold) and the noise bench (slow) with 0, 40, 60 and 124 ohm added to the antenna, into doc/records/phantom_zero.rst |
 | `make crossings` | runs the stab, ac and test benches with Rz shorted at tt and slow_cold, and the ac and test benches at five crossings, into doc/records/rz_and_crossings.rst |
 | `make plots` | runs the benches that the datasheet's plots need on the extracted core and draws doc/gain_corners.png, doc/gain_wideband.png (10 MHz to 3 GHz), doc/noise_density.png, doc/two_tone_spectrum.png and doc/loop_gain.png (needs gnuplot-nox) |
-| `make tester-limits` | writes doc/tester_limits.csv, the tester's limits on the test-mode gain, from the last `signoff run` |
+| `make tester-limits` | writes doc/tester_limits.csv, the tester's limits on the test-mode gain, from the last `signoff run`, with a guard band of three times the upper 95 % bound on the test ratio's sigma from 30 mismatch samples at slow_cold |
 | `make datasheet` | runs the ac and test benches on the schematic core and fills the datasheet's corner tables from that run and the last `signoff run` (scripts/corner_table.tcl) |
 | `make cosim` | compiles the sequencer for ngspice's d_cosim into build/cosim/molrodamp_ctrl_cosim.vvp |
 | `make test` | draws the core, compiles the model, runs the scripts' tests, compiles the sequencer for d_cosim, then `signoff run` on each configuration in signoff/, and prints signoff/pending (this is what CI runs) |
@@ -127,14 +127,14 @@ The top level only wires the leaf blocks. AOUT and FB are separate pins of the c
 
 ## Benches
 
-The decks in benches/ share one fixture (benches/fixture.sp): the antenna as an EMF source with 4 ohm and 4 pF, 1 pF on OUT, IREF from 0.1 mA with 1 Mohm in parallel, VDD through 0.2 ohm, TEST from 50 ohm at 0 V, and DUM and INJ through 100 ohm. The supply source's ac amplitude (asupply) is 0 except in the supply bench. The IM3, out-of-band, function and start-up benches hand their waveforms to scripts/im3.tcl, scripts/oob.tcl and scripts/gain.tcl, and the loop-gain bench hands its probe runs to scripts/loopgain.tcl, which prints the phase margin, the gain margin and the loop gain at 207 MHz of both loops. The model bench writes its own decks from scripts/model.tcl and fits the model with scripts/modelfit.tcl. `tclsh tests/run.tcl` tests those scripts, the model fit, scripts/merge_fingers.tcl, scripts/logic.tcl, the report reader of flow/flow.tcl, scripts/mode.tcl, scripts/corner_table.tcl, the spectrum of scripts/spectrum.tcl, the deck copies and figure reader of scripts/study.tcl and scripts/tester_limits.py (with $PYTHON_EXE when it is set, else python3). A failing test case that must stay in is listed in tests/misses with its reason, and is then reported as a miss without failing the run. The list is empty.
+The decks in benches/ share one fixture (benches/fixture.sp): the antenna as an EMF source with 4 ohm and 4 pF, 1 pF on OUT, IREF from 0.1 mA with 1 Mohm in parallel, VDD through 0.2 ohm, TEST from 50 ohm at 0 V, and DUM and INJ through 100 ohm. The supply source's ac amplitude (asupply) is 0 except in the supply bench. The IM3, out-of-band, function and start-up benches hand their waveforms to scripts/im3.tcl, scripts/oob.tcl and scripts/gain.tcl, and the loop-gain bench hands its probe runs to scripts/loopgain.tcl, which prints the phase margin, the gain margin and the loop gain at 207 MHz of both loops. The model bench writes its own decks from scripts/model.tcl and fits the model with scripts/modelfit.tcl. `tclsh tests/run.tcl` tests those scripts, the model fit, scripts/merge_fingers.tcl, scripts/logic.tcl, the report reader of flow/flow.tcl, scripts/mode.tcl, scripts/corner_table.tcl, the spectrum of scripts/spectrum.tcl, the noise groups of scripts/noise_groups.tcl, the deck copies and figure reader of scripts/study.tcl and scripts/tester_limits.py (with $PYTHON_EXE when it is set, else python3). A failing test case that must stay in is listed in tests/misses with its reason, and is then reported as a miss without failing the run. The list is empty.
 
 | bench | what it measures |
 |---|---|
 | ac | gain from the antenna EMF to OUT, 10 MHz to 3 GHz, and the rejection at 100, 470 and 900 MHz against 207 MHz |
 | test | antenna-path gain, then test-mode gain from the TEST pin's voltage with the antenna open |
 | stab | loop gain by Tian's double injection between AOUT and FB, with the antenna and in test mode |
-| noise | output noise over 174 to 240 MHz (.noise estimate, test path off) |
+| noise | output noise over 174 to 240 MHz (.noise estimate, test path off), and the share of each device group from every generator's output noise (scripts/noise_groups.tcl) |
 | im3 | two 10 mV tones at 200 and 210 MHz, 150 ns from the operating point, window 50 to 150 ns |
 | oob | two 10 mV tones at 430 and 640 MHz, 150 ns from the operating point, window 50 to 150 ns, then the products at 210 and 220 MHz at OUT against the output of a 10 mV tone at 207 MHz (scripts/oob.tcl) |
 | power | supply power from the quiet tail of a transient |
