@@ -61,6 +61,29 @@ proc expect_value {title measured expected tolerance} {
     report [expr {abs($measured - $expected) <= $tolerance}] $title $detail
 }
 
+# Write an offset and tones as ngspice wrdata writes v(out)
+#
+# Components are frequency, peak amplitude and phase in degrees. With disturbed
+# set, a step and a 200 MHz burst come from 5 to 45 ns, before a window at 50 ns.
+proc write_tones {path offset components stop step {disturbed 0}} {
+    set pi [expr {acos(-1.0)}]
+    set channel [open $path w]
+    puts $channel " [format %-15s time] [format %-15s v(out)]"
+    set last [expr {round($stop / $step)}]
+    for {set k 0} {$k <= $last} {incr k} {
+        set time [expr {$k * $step}]
+        set value $offset
+        foreach {frequency amplitude phase} $components {
+            set value [expr {$value + $amplitude * sin(2.0 * $pi * $frequency * $time + $phase * $pi / 180.0)}]
+        }
+        if {$disturbed && $time >= 5e-9 && $time < 45e-9} {
+            set value [expr {$value + 0.3 + 0.02 * sin(2.0 * $pi * 200e6 * $time)}]
+        }
+        puts $channel [format "% .10e  % .10e " $time $value]
+    }
+    close $channel
+}
+
 # Run a script in a child tclsh, or in the interpreter given
 #
 # Returns a dict of status, output and errors. Status is the exit code.

@@ -1,29 +1,10 @@
 # Out-of-band two-tone tests
 
-set oob_pi [expr {acos(-1.0)}]
 set oob_cases [file join $root tests cases]
 
-# Write an out-of-band waveform as ngspice wrdata does
-#
-# Components are frequency, peak amplitude and phase in degrees. With disturbed
-# set, a step and a 200 MHz burst come before the window.
+# Write an out-of-band waveform
 proc oob_write {path components {offset 0.6} {stop 150e-9} {step 10e-12} {disturbed 0}} {
-    global oob_pi
-    set channel [open $path w]
-    puts $channel " [format %-15s time] [format %-15s v(out)]"
-    set last [expr {round($stop / $step)}]
-    for {set k 0} {$k <= $last} {incr k} {
-        set time [expr {$k * $step}]
-        set value $offset
-        foreach {frequency amplitude phase} $components {
-            set value [expr {$value + $amplitude * sin(2.0 * $oob_pi * $frequency * $time + $phase * $oob_pi / 180.0)}]
-        }
-        if {$disturbed && $time >= 5e-9 && $time < 45e-9} {
-            set value [expr {$value + 0.3 + 0.02 * sin(2.0 * $oob_pi * 200e6 * $time)}]
-        }
-        puts $channel [format "% .10e  % .10e " $time $value]
-    }
-    close $channel
+    write_tones $path $offset $components $stop $step $disturbed
 }
 
 # Write the reference file as the deck's print does

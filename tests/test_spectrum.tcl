@@ -2,23 +2,9 @@
 
 source [file join $root scripts spectrum.tcl]
 
-# Write an offset and tones as ngspice wrdata does
-#
-# Components are frequency, peak amplitude and phase in degrees.
+# Write an offset and tones
 proc spectrum_write {path offset components stop step} {
-    set pi [expr {acos(-1.0)}]
-    set channel [open $path w]
-    puts $channel " [format %-15s time] [format %-15s v(out)]"
-    set last [expr {round($stop / $step)}]
-    for {set k 0} {$k <= $last} {incr k} {
-        set time [expr {$k * $step}]
-        set value $offset
-        foreach {frequency amplitude phase} $components {
-            set value [expr {$value + $amplitude * sin(2.0 * $pi * $frequency * $time + $phase * $pi / 180.0)}]
-        }
-        puts $channel [format "% .8e  % .8e " $time $value]
-    }
-    close $channel
+    write_tones $path $offset $components $stop $step
 }
 
 # Give the amplitude at one frequency of a spectrum
