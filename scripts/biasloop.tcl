@@ -1,6 +1,7 @@
 # VBPC follower loop bench
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts tone.tcl]
 
 # Name the loop's break: the follower that drives VBPC, whose gate is the replicas' drain
 set follower xn_bias_follower
@@ -10,17 +11,6 @@ set driven_net bias_drain
 proc progress {message} {
     puts stderr "biasloop: $message"
     flush stderr
-}
-
-# Read a whole file
-proc read_file {path} {
-    if {![file exists $path]} {
-        error "$path: not found"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # Copy the bias block with its loop opened for Tian's probe
@@ -99,7 +89,7 @@ proc main {arguments} {
 
     # Read the run's settings
     if {[llength $arguments] == 2 && [lindex $arguments 0] eq "-probe"} {
-        puts [probed_bias [read_file [lindex $arguments 1]]]
+        puts [probed_bias [tone::read_text [lindex $arguments 1]]]
         return
     } elseif {[llength $arguments] != 0} {
         error "usage: biasloop.tcl, under signoff with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set, or biasloop.tcl -probe NETLIST"
@@ -110,7 +100,7 @@ proc main {arguments} {
         }
     }
     set folder $env(SIGNOFF_DIR)
-    set probed [probed_bias [read_file $env(SIGNOFF_NETLIST)]]
+    set probed [probed_bias [tone::read_text $env(SIGNOFF_NETLIST)]]
     cd $folder
 
     # Run the probe
@@ -124,7 +114,7 @@ proc main {arguments} {
     if {[catch {exec ngspice -b bias_loop.sp > bias_loop.log 2>@1} message]} {
         error "bias_loop.sp: ngspice failed ($message), see [file join $folder bias_loop.log]"
     }
-    foreach line [split [read_file bias_loop.log] "\n"] {
+    foreach line [split [tone::read_text bias_loop.log] "\n"] {
         if {[regexp -nocase {error|fatal|singular|failed|no such} $line]} {
             error "bias_loop.sp: \"[string trim $line]\" in [file join $folder bias_loop.log]"
         }
