@@ -28,7 +28,7 @@ report [regexp -line {^xn_bias_sink bias_drain mirror_gate} $output] \
 report [regexp -line {^\.ends molrodamp_bias_probed$} $output] "biasloop probed end" "last line"
 
 # Refuse a netlist that cannot be opened as expected
-expect_failure "biasloop missing netlist" biasloop.tcl [list -probe [file join $scratch absent.spice]] {absent.spice: not found}
+expect_failure "biasloop missing netlist" biasloop.tcl [list -probe [file join $scratch absent.spice]] {absent.spice: file not found}
 expect_failure "biasloop no follower" biasloop.tcl \
     [list -probe [biasloop_variant no_follower.spice xn_bias_follower xn_other_follower]] {holds 0 instances named xn_bias_follower}
 expect_failure "biasloop two followers" biasloop.tcl \
