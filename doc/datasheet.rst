@@ -99,13 +99,13 @@ A part has an antenna-path gain of 8 to 12 V/V at every test ratio from R_low to
      - value
      - seen at
    * - R_low
-     - 0.94101
-     - ss_cold_reshigh (0.94317), less 0.00216 for mismatch
+     - 0.94129
+     - ss_cold_reshigh (0.94319), less 0.00190 for mismatch
    * - R_high
-     - 1.08239
-     - slow_cold (1.07992), plus 0.00247 for mismatch
+     - 1.08208
+     - slow_cold (1.07990), plus 0.00218 for mismatch
    * - relative sigma of R under mismatch
-     - 0.000596, bounded at 0.000763
+     - 0.000525, bounded at 0.000672
      - 30 samples at slow_cold
    * - test-mode gain Gt at 207 MHz
      - 2.165 to 2.823 V/V
@@ -138,11 +138,15 @@ The figures below come from ``signoff run signoff/molrodamp.toml`` in the clean 
    * - phase margin with the antenna (deg)
      - at least 45
      - 110.5
-     - 102.6 (slow_cold)
+     - 102.5 (slow_cold)
    * - phase margin in test mode (deg)
      - at least 45
-     - 110.4
+     - 110.5
      - 105.5 (slow_cold)
+   * - phase margin of the bias block's VBPC loop (deg)
+     - at least 45
+     - 98.4
+     - 98.4 (tt)
    * - IM3, two 10 mV tones at 200 and 210 MHz (dBc)
      - at most -50 (stretch -60)
      - 
@@ -169,24 +173,24 @@ The figures below come from ``signoff run signoff/molrodamp.toml`` in the clean 
      - 8.36 (ff_hot_reslow) and 11.35 (ss_cold_reshigh)
    * - start-up, OUT within 20 mV (us)
      - at most 20
-     - 1.89
-     - 2.27 (ff_hot_high)
+     - 1.90
+     - 2.28 (ff_hot_high)
    * - gain under mismatch, 10 seeds (V/V)
      - 8 to 12
-     - 9.91 to 10.21
-     - 8.29 to 8.53 (ff_hot_reslow)
+     - 9.80 to 10.13
+     - 8.20 to 8.49 (ff_hot_reslow)
    * - gain's sigma over mean, 10 seeds at tt
      - at most 0.015
-     - 0.0111
+     - 0.0110
      - 
    * - test ratio under mismatch, 10 seeds at tt
      - 0.9 to 1.1
-     - 1.0100 to 1.0106
+     - 1.0101 to 1.0106
      - 
    * - test ratio under mismatch, 30 seeds at slow_cold
      - 0.9 to 1.1
      - 
-     - 1.0785 to 1.0810
+     - 1.0785 to 1.0806
    * - model gain against the transistors at 207 MHz (dB)
      - within 0.5
      - +0.015
@@ -286,7 +290,7 @@ Gain at 207 MHz and test ratio
      - 1.072
    * - fast
      - 11.81
-     - 10.55
+     - 10.54
      - 10.56
      - +0.014
      - 0.943
@@ -308,7 +312,7 @@ Gain at 207 MHz and test ratio
    * - ff_hot_high
      - 9.63
      - 8.79
-     - 8.81
+     - 8.82
      - +0.026
      - 1.074
      - 1.070
@@ -329,7 +333,7 @@ Gain at 207 MHz and test ratio
    * - ss_cold_reshigh
      - 12.57
      - 11.39
-     - 11.40
+     - 11.41
      - +0.013
      - 0.939
      - 0.943
@@ -352,7 +356,7 @@ Extracted core
      - +0.59
      - -0.59
      - 110.5
-     - 110.4
+     - 110.5
      - 0.614
      - 1.009
      - 1.69
@@ -363,7 +367,7 @@ Extracted core
      - 108.5
      - 0.617
      - 1.070
-     - 1.59
+     - 1.60
    * - fast
      - +0.62
      - -0.62
@@ -375,9 +379,9 @@ Extracted core
    * - slow_cold
      - +0.49
      - -0.50
-     - 102.6
+     - 102.5
      - 105.5
-     - 0.624
+     - 0.625
      - 1.078
      - 1.70
    * - fast_hot
@@ -392,15 +396,15 @@ Extracted core
      - +0.60
      - -0.61
      - 109.8
-     - 113.2
-     - 0.553
+     - 113.1
+     - 0.554
      - 1.073
      - 1.35
    * - ss_cold_low
      - +0.64
      - -0.64
      - 113.8
-     - 110.4
+     - 110.3
      - 0.674
      - 0.944
      - 2.00
@@ -417,9 +421,9 @@ Extracted core
      - -0.62
      - 110.0
      - 107.0
-     - 0.624
+     - 0.625
      - 0.941
-     - 1.70
+     - 1.69
 
 Out-of-band behaviour
 ~~~~~~~~~~~~~~~~~~~~~
@@ -447,56 +451,56 @@ Out-of-band behaviour
      - -13.28
      - -20.4
      - -44.5
-     - 0.178
+     - 0.179
    * - fast
      - +1.87
      - -4.63
-     - -11.64
+     - -11.65
      - -19.9
-     - -42.2
-     - 0.139
+     - -42.1
+     - 0.140
    * - slow_cold
      - +1.47
-     - -3.98
-     - -11.41
+     - -3.99
+     - -11.42
      - -19.6
      - -43.9
-     - 0.183
+     - 0.187
    * - fast_hot
      - +2.27
      - -5.34
-     - -13.46
+     - -13.47
      - -21.8
      - -46.1
-     - 0.163
+     - 0.164
    * - ff_hot_high
      - +1.81
      - -4.83
-     - -13.47
+     - -13.48
      - -22.7
      - -47.6
      - 0.166
    * - ss_cold_low
-     - +1.94
+     - +1.95
      - -4.73
-     - -12.00
+     - -12.02
      - -19.5
      - -42.3
-     - 0.183
+     - 0.189
    * - ff_hot_reslow
-     - +1.84
+     - +1.85
      - -4.78
-     - -12.75
-     - -21.6
+     - -12.76
+     - -21.5
      - -45.6
-     - 0.150
+     - 0.152
    * - ss_cold_reshigh
      - +1.87
-     - -4.66
-     - -12.43
+     - -4.67
+     - -12.45
      - -19.6
      - -43.5
-     - 0.204
+     - 0.208
 
 .. corner tables end
 
@@ -538,11 +542,11 @@ In the two-tone spectrum the 10 MHz difference tone and the second-order product
 Power and area
 --------------
 
-The amplifier takes 17.8 mW at tt and 1.8 V (9.89 mA), most of it in the input stage (4.9 mA), its x load (1.7 mA) and the second stage's tail (2.7 mA). The drawn core is 349 x 122 um (42,686 um2). The bias block and the test path are not drawn. The sequencer synthesises to 80 cells (861 um2) on sky130hd.
+The amplifier takes 17.8 mW at tt and 1.8 V (9.90 mA), most of it in the input stage (4.9 mA), its x load (1.7 mA) and the second stage's tail (2.7 mA). The drawn core is 349 x 122 um (42,686 um2). The bias block and the test path are not drawn. The sequencer synthesises to 80 cells (861 um2) on sky130hd.
 
 .. image:: molrodamp_core_layout.png
 
 What is not met
 ---------------
 
-Both stretch rows are met, noise at 15.97 nV/rtHz against 16 and IM3 at -63.8 dBc against -60. The noise's margin is only 0.2 %, and capacitance added on RFIN later raises it. The design's own goal of a test ratio of 0.93 to 1.07, which leaves room inside the specification's 0.9 to 1.1, is missed at the corners with res and cap high (up to 1.080) after three recorded attempts. signoff/pending lists it with its reason, and the design notes give the attempts. The goal of 12 mW for the power in the plan is missed at 17.8 mW, the price of the lower noise. The limit of 20 mW holds.
+Both stretch rows are met, noise at 15.97 nV/rtHz against 16 and IM3 at -63.8 dBc against -60. The noise's margin is only 0.2 %, and capacitance added on RFIN later raises it. The design's own goal of a test ratio of 0.93 to 1.07, which leaves room inside the specification's 0.9 to 1.1, is missed at the corners with res and cap high (up to 1.080) after three recorded attempts. signoff/pending lists it with its reason, and the design notes give the attempts. The goal of 12 mW for the power in the plan is missed at 17.8 mW, the price of the lower noise. The limit of 20 mW holds. The unit that feeds the bias block's VBNC replica runs 5 mV under its Vdsat at slow, against the 50 mV of headroom the design asks, and signoff/pending lists it too.

@@ -14,11 +14,11 @@ The first plan was reviewed before any design work by reviewers who had no part 
    * - Two integrating nodes in the band (x behind a current-source load, and AOUT). At \|L\| of 1.35 the phase margin is 7 to 24 degrees and flatness reaches -4 and +5 dB.
      - blocker
      - Node x is low impedance, loaded by a diode of the input's kind, so AOUT alone integrates in the band.
-     - stab at every corner in both modes prints \|L\| and its phase at 207 MHz. Passes: phase margin 100.9 degrees at worst (slow_cold), loop phase -81.4 to -84.0 degrees at tt, slow_cold and fast_hot, gain margin 21.1 dB at worst. ac flatness passes within 0.68 dB. noise at slow passes at 17.9 nV/rtHz.
+     - stab at every corner in both modes prints \|L\| and its phase at 207 MHz. Passes: phase margin 102.5 degrees at worst (slow_cold), loop phase -80.7 to -82.6 degrees at tt, slow_cold and fast_hot, gain margin 22.4 dB at worst. ac flatness passes within 0.73 dB. noise at slow passes at 15.97 nV/rtHz.
    * - A loop-gain window of 1.2 to 1.5 leaves the test ratio no margin over the MIM spread (1.10 at slow_cold, 0.90 at fast).
      - blocker
      - \|L(207 MHz)\| of 0.8 to 1.0 at tt with phase no later than -95 degrees, INJ switch at most 25 ohm at slow, test gain taken from the TEST pin's voltage, floating plates counted in normal mode.
-     - test at every corner and 10 mismatch seeds. Passes the 0.9 to 1.1 limit: 0.942 to 1.081 over the nine corners, and 1.0094 to 1.0104 under mismatch. The mode bench, with the sequencer switching the transistors, gives 0.941 to 1.079. Misses the 0.93 to 1.07 target at slow (1.073), slow_cold (1.081) and ff_hot_high (1.071), after three recorded attempts (design notes, and signoff/pending). The crossing of ff at 0 C with res and cap high, run once outside CI with Cf at 10 x 9.5 um, gave 1.081.
+     - test at every corner and 10 mismatch seeds. Passes the 0.9 to 1.1 limit: 0.943 to 1.080 over the nine corners, 1.0101 to 1.0106 under 10 mismatch seeds at tt and 1.0785 to 1.0806 under 30 at slow_cold. The mode bench, with the sequencer switching the transistors, gives 0.941 to 1.078. Misses the 0.93 to 1.07 target at slow (1.072), slow_cold (1.080) and ff_hot_high (1.070), after three recorded attempts (design notes, and signoff/pending). The crossing of ff at 0 C with res and cap high, run outside CI by ``make crossings``, gave 1.081.
    * - Cf sized for T = 0.8 at -90 degrees gives a gain of 14.2 at tt.
      - blocker
      - Cf sized from the loop's complex T.
@@ -34,15 +34,15 @@ The first plan was reviewed before any design work by reviewers who had no part 
    * - No bench drives the transistors from the sequencer, so a wrong switch order or a short settle count passes every row.
      - major
      - A mode bench with the sequencer in d_cosim, at every corner.
-     - The mode bench (benches/mode.sp) runs the extracted core with the sequencer in d_cosim at every corner, and the rows mode_ready and mode_ratio hold its margin to test_ready (at least 1.30 us, at ff_hot_high) and its test ratio (0.941 to 1.079). The planted fault short_settle_count (15 cycles) makes mode_ready fail (-1.0 us at tt). The sequencer's own orders and counts are checked in Icarus by the logic bench (logic_bench, 0 failed checks), and the planted fault inj_with_dum makes it fail.
+     - The mode bench (benches/mode.sp) runs the extracted core with the sequencer in d_cosim at every corner, and the rows mode_ready and mode_ratio hold its margin to test_ready (at least 1.35 us, at ff_hot_high) and its test ratio (0.941 to 1.078). The planted fault short_settle_count (15 cycles) makes mode_ready fail (-1.35 us at ff_hot_high). The sequencer's own orders and counts are checked in Icarus by the logic bench (logic_bench, 0 failed checks), and the planted fault inj_with_dum makes it fail.
    * - The IM3 budget added products of the same tones as powers.
      - minor
      - Budget in amplitude, tail of at least 2.5 mA.
-     - im3 at slow. Passes: -60.9 dBc on the extracted core. On the first cut's schematic, runs at the other corners and at the fast, hot, low-supply crossing gave -55.2 to -61.4 dBc. They were not run again on the extracted core.
+     - im3 at slow. Passes: -63.8 dBc on the extracted core. The model bench's two-tone run on the transistors gives -57.4 to -64.7 dBc over the nine corners of the extracted core (``signoff sim ... model``, no limit).
    * - The settle count is sized without the charge that power-up leaves on the floating test capacitors.
      - major
      - The mode bench starts from a supply ramp with the antenna open and raises test_en soon after, at slow_cold with the 50 MHz clock, and the settle count is sized from that run.
-     - A schematic run at slow_cold first showed the case: Cdum's plate holds 0.77 V after the ramp, DUM pulls RFIN to 0.16 V, OUT goes to 1.67 V and settles within 1 mV after 1.5 us. The mode bench now runs it on the extracted core at every corner. OUT is back within 1 mV 1.0 to 1.7 us after INJ, and the settle count of 150 cycles (3 us at 50 MHz) leaves at least 1.30 us (row mode_ready, ff_hot_high).
+     - A schematic run at slow_cold first showed the case: Cdum's plate holds 0.77 V after the ramp, DUM pulls RFIN to 0.16 V, OUT goes to 1.67 V and settles within 1 mV after 1.5 us. The mode bench now runs it on the extracted core at every corner. OUT is back within 1 mV 1.0 to 1.7 us after INJ, and the settle count of 150 cycles (3 us at 50 MHz) leaves at least 1.35 us (row mode_ready, ff_hot_high).
    * - The start-up row passes an amplifier that never starts, because a settling time measured against the run's own end level accepts a stuck output.
      - major
      - Settling is measured against OUT from a separate operating point, and a drift before the tone counts as never settled. A 207 MHz tone after the ramp must show a gain of 8 to 12 (row startup_gain).
@@ -74,7 +74,7 @@ The first plan was reviewed before any design work by reviewers who had no part 
    * - The x load's 2 x 1 um res_generic_po degeneration is shorter than the generator draws, its model lacks its 152 ohm contacts, and its mismatch sigma is 8.5 %. With the contacts added the gain was 13.46 V/V at tt.
      - blocker
      - Ten res_high_po_5p73 units of 237 ohm in parallel for the load and one for the replica, drawn by the generator in one row with the replica's unit in the middle. Their heads are in the model.
-     - LVS of the drawn core passes with the units' sizes compared. ac and test at every corner on the extracted core pass (8.53 to 11.49 V/V).
+     - LVS of the drawn core passes with the units' sizes compared. ac and test at every corner on the extracted core pass (8.39 to 11.39 V/V).
    * - The gain spreads 4.8 % (sigma) under mismatch at tt, so about one part in five would fall under 8 V/V at the low corner.
      - major
      - The res_high_po units above. A triode nfet of the load's kind was tried first and matched better, but its resistance follows process and widened the gain's spread over the corners.
@@ -82,7 +82,7 @@ The first plan was reviewed before any design work by reviewers who had no part 
    * - Wiring takes the fast_hot margin. 100 fF on IN, 120 fF on AOUT and 5 fF from IN to FB, estimated by hand, gave 8.05 V/V at fast_hot on the schematic.
      - major
      - Cf and Rz sit right under the pair's output, AOUT drops to them on m4, and IN runs on its own m3 track away from x. The extraction was read before any bench. It gives 120 fF on IN (10.6 fF of it across Cf), 530 fF on x and 250 fF on AOUT, and Cf was trimmed from 10 x 11 to 10 x 9.5 um for it.
-     - Every row on the extracted core. Passes: gain 8.53 to 11.49 V/V over nine corners, phase margin 100.9 degrees at worst. The moves from the schematic are in the design notes.
+     - Every row on the extracted core. Passes: gain 8.39 to 11.39 V/V over nine corners, phase margin 102.5 degrees at worst. The moves from the schematic are in the design notes.
    * - The two views might use different model cards (checked, no fault under signoff's settings).
      - minor
      - None in the design. Magic writes every finger as its own device (1339 MOS lines of one finger each on the present core, with the shared diffusion split between neighbours), and the build merges them into one device of nf fingers per group, the form the schematic uses.
@@ -90,15 +90,15 @@ The first plan was reviewed before any design work by reviewers who had no part 
    * - The im3 waveform at slow shows the 10 MHz difference tone at -26 dBc and the second harmonics at -31 to -37 dBc at OUT.
      - minor
      - scripts/im3.tcl prints im2_dbc (10 MHz), im2_sum_dbc (410 MHz) and hd2_dbc (the worse of 400 and 420 MHz), with no limit, and the datasheet shows them with the two-tone spectrum. tests/test_tone.tcl holds known answers with either harmonic the larger.
-     - im3 at slow on the extracted core: IM3 -60.9 dBc, im2 -25.3 dBc, sum tone -31.4 dBc, hd2 -37.4 dBc.
+     - im3 at slow on the extracted core: IM3 -63.8 dBc, im2 -25.6 dBc, sum tone -32.3 dBc, hd2 -38.3 dBc.
    * - The degeneration's argument assumed that the res corner moves with the cap corner. The kit lets them move apart. At ff, 1.75 V, 70 C with res low and cap high the gain fell to 8.66 V/V, and at ss, 1.75 V, 0 C with res high and cap low it rose to 11.69 V/V (found by the review of the changes, run on the extracted core).
      - major
      - Both crossings are project corners (ff_hot_reslow and ss_cold_reshigh) in both configurations, and Cf was trimmed to 10 x 9.9 um to centre the gain between them.
-     - Every bench at both corners in CI. Passes: 8.53 and 11.49 V/V, test ratio 1.068 and 0.942.
+     - Every bench at both corners in CI. Passes: 8.39 and 11.39 V/V, test ratio 1.067 and 0.943.
    * - The noise budget no longer holds with the l=0.25 input. The review's own partial loop gave 12.1 nV/rtHz from the input device alone at slow, against its 8 nV/rtHz line.
      - minor
-     - None in the circuit. The noise row holds with margin, and the stretch row is printed as unmet.
-     - noise at slow: 17.9 nV/rtHz against 22. noise_stretch in signoff/pending.
+     - None at first, because the noise row held with margin. Later the first stage's current was raised to 6.6 mA and the mirror degenerated, which brought the input device to 11.4 nV/rtHz at slow.
+     - noise at slow: 15.97 nV/rtHz against 22, and the stretch row of 16 is met since the first stage's current was raised and the mirror degenerated (review of the noise changes, below).
    * - The tail's headroom at slow_cold is tight. The review's hand figures leave 0.170 V at the positive AOUT peak against 0.159 V of Vdsat and 50 mV.
      - minor
      - The tail's length and density are stated once in the architecture page (l=0.5, 0.75 uA/um). The headroom was not run at the AOUT peak.

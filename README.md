@@ -26,24 +26,26 @@ The core (molrodamp_core) is drawn, and every row is judged on its extracted net
 | gain at 207 MHz (V/V) | 8 to 12 | 8.39 to 11.39 |
 | gain at 174 and 240 MHz against 207 MHz (dB) | within 2 | +0.73 and -0.72 |
 | output noise at slow (nV/rtHz) | at most 22 (stretch 16) | 15.97 |
-| phase margin, antenna and test mode (deg) | at least 45 | 102.6 |
+| phase margin, antenna and test mode (deg) | at least 45 | 102.5 |
+| phase margin of the bias block's VBPC loop (deg) | at least 45 | 98.4 (tt) |
 | IM3 at slow (dBc) | at most -50 (stretch -60) | -63.8 |
 | supply power at tt (mW) | at most 20 | 17.8 |
 | test ratio | 0.9 to 1.1 | 0.943 to 1.080 |
-| test ratio under mismatch, 30 seeds at slow_cold | 0.9 to 1.1 | 1.0785 to 1.0810 |
+| test ratio under mismatch, 30 seeds at slow_cold | 0.9 to 1.1 | 1.0785 to 1.0806 |
 | test ratio after test_ready, mode bench | 0.9 to 1.1 | 0.941 to 1.078 |
 | margin from OUT settling to test_ready (us) | at least 0 | 1.35 (ff_hot_high) |
 | model gain against the transistors (dB) | within 0.5 | +0.011 to +0.027 |
+| gain under mismatch, 10 seeds at ff_hot_reslow (V/V) | 8 to 12 | 8.20 to 8.49 |
 | sequencer bench failures, unknown outputs | 0 | 0, 0 |
 | sequencer slack at the flow's slow and fast corners (ns) | at least 0 | 0.149 (hold, fast) |
 
-Both configurations end in SIGNOFF PASS, and both stretch rows are met. The design's own goal for the test ratio (0.93 to 1.07) is missed at the corners with res and cap high, and signoff/pending lists it with its reason. Nothing else is open.
+Both configurations end in SIGNOFF PASS, and both stretch rows are met. The design's own goal for the test ratio (0.93 to 1.07) is missed at the corners with res and cap high, and the unit that feeds the bias block's VBNC replica runs without the design's 50 mV of headroom at slow. signoff/pending lists both with their reasons. Nothing else is open.
 
-The output noise at slow fell from 17.9 to 15.97 nV/rtHz. The first stage now runs 6.6 mA instead of 5.0 mA, and the second stage's nfet mirror is degenerated with 50 ohm of res_high_po in each source. The noise bench prints the share of each device group (scripts/noise_groups.tcl), and at slow the input device gives 11.4 nV/rtHz of it, the mirror 5.9, the pair 5.4, the x load 5.0, the source units 4.9 and the antenna's 4 ohm 2.6. The power rose from 14.7 to 17.8 mW. Cf was trimmed to 10 x 9.7 um to centre the gain again, which left the noise 0.2 % under the stretch row. doc/design-notes.rst gives the attempts.
+The output noise at slow fell from 17.9 to 15.97 nV/rtHz. The first stage now runs 6.6 mA instead of 5.0 mA, and the second stage's nfet mirror is degenerated with 50 ohm of res_high_po in each source. The noise bench prints the share of each device group (scripts/noise_groups.tcl), and at slow the input device gives 11.4 nV/rtHz of it, the mirror 5.9, the pair 5.4, the x load 5.0, the source units 4.9 and the antenna's 4 ohm 2.6. The power rose from 14.7 to 17.8 mW. The bias block now makes VBPC through a follower, so that the sink of its reference leg stays in saturation at slow_cold, and the bench biasloop holds that loop's phase margin at every corner. Cf was trimmed to 10 x 9.7 um to centre the gain again, which left the noise 0.2 % under the stretch row. doc/design-notes.rst gives the attempts.
 
 The schematic core carries no wiring and gives 9 to 11 % more gain than the extracted core, so it passes 12 V/V at ss_cold_low and ss_cold_reshigh. It is kept for comparison only. The extracted wiring adds about 540 fF to node x, 260 fF to AOUT and 120 fF to RFIN, 10.6 fF of it across Cf.
 
-The loop-gain bench also prints the loop gain at 207 MHz and the gain margin of both loops. On the extracted core, with the antenna, \|L(207 MHz)\| is 0.71 at -80.8 degrees at tt, 0.90 at -80.6 degrees at slow_cold and 0.50 at -82.6 degrees at fast_hot. The gain margin is 22.4 dB at worst (slow_cold) with the antenna.
+The loop-gain bench also prints the loop gain at 207 MHz and the gain margin of both loops. On the extracted core, with the antenna, \|L(207 MHz)\| is 0.71 at -80.8 degrees at tt, 0.90 at -80.6 degrees at slow_cold and 0.50 at -82.6 degrees at fast_hot. The gain margin is 22.4 dB at worst with the antenna.
 
 Above the band the gain falls only with the forward amplifier's own roll-off. Over the nine corners the gain at 470 MHz is 4.0 to 5.3 dB and at 900 MHz 11.4 to 13.5 dB under the gain at 207 MHz, and at 100 MHz it is 1.5 to 2.3 dB over it. Two 10 mV tones at 430 and 640 MHz put a product at 210 MHz that is 19.5 to 22.7 dB under a 10 mV tone at 207 MHz. These figures have no limit. The phantom zero at the input, which the specification names as later work, cannot limit the band at this loop gain, so no band-limit mode is built (see below and the design notes).
 
@@ -107,7 +109,7 @@ On a fresh machine, run the commands below from the project's root.
 | `make cosim` | compiles the sequencer for ngspice's d_cosim into build/cosim/molrodamp_ctrl_cosim.vvp |
 | `make test` | draws the core, compiles the model, runs the scripts' tests, compiles the sequencer for d_cosim, then `signoff run` on each configuration in signoff/, and prints signoff/pending (this is what CI runs) |
 
-`.ci/run` installs the packages it needs, checks the tools, runs `make test` and prints its own time. A whole run in a clean clone took 1139 s on 8 cores. The planted faults take 805 s of it, most of that in short_settle_count, which reruns the mode bench (about 80 s a corner) at every corner one after another. The model bench takes 13 to 15 s a corner on one core.
+`.ci/run` installs the packages it needs, checks the tools, runs `make test` and prints its own time. A whole run in a clean clone took 1044 s on 8 cores. The planted faults take 713 s of it, most of that in short_settle_count, which reruns the mode bench (about 80 s a corner) at every corner one after another. The model bench takes 13 to 15 s a corner on one core.
 
 There are two configurations. signoff/molrodamp.toml holds every row of the specification on the whole amplifier, with the core extracted. signoff/molrodamp_core.toml checks the drawn core (DRC, LVS, extraction and the row core_gain_207).
 
@@ -127,13 +129,14 @@ The top level only wires the leaf blocks. AOUT and FB are separate pins of the c
 
 ## Benches
 
-The decks in benches/ share one fixture (benches/fixture.sp): the antenna as an EMF source with 4 ohm and 4 pF, 1 pF on OUT, IREF from 0.1 mA with 1 Mohm in parallel, VDD through 0.2 ohm, TEST from 50 ohm at 0 V, and DUM and INJ through 100 ohm. The supply source's ac amplitude (asupply) is 0 except in the supply bench. The IM3, out-of-band, function and start-up benches hand their waveforms to scripts/im3.tcl, scripts/oob.tcl and scripts/gain.tcl, and the loop-gain bench hands its probe runs to scripts/loopgain.tcl, which prints the phase margin, the gain margin and the loop gain at 207 MHz of both loops. The model bench writes its own decks from scripts/model.tcl and fits the model with scripts/modelfit.tcl. `tclsh tests/run.tcl` tests those scripts, the model fit, scripts/merge_fingers.tcl, scripts/logic.tcl, the report reader of flow/flow.tcl, scripts/mode.tcl, scripts/corner_table.tcl, the spectrum of scripts/spectrum.tcl, the noise groups of scripts/noise_groups.tcl, the deck copies and figure reader of scripts/study.tcl and scripts/tester_limits.py (with $PYTHON_EXE when it is set, else python3). A failing test case that must stay in is listed in tests/misses with its reason, and is then reported as a miss without failing the run. The list is empty.
+The decks in benches/ share one fixture (benches/fixture.sp): the antenna as an EMF source with 4 ohm and 4 pF, 1 pF on OUT, IREF from 0.1 mA with 1 Mohm in parallel, VDD through 0.2 ohm, TEST from 50 ohm at 0 V, and DUM and INJ through 100 ohm. The supply source's ac amplitude (asupply) is 0 except in the supply bench. The IM3, out-of-band, function and start-up benches hand their waveforms to scripts/im3.tcl, scripts/oob.tcl and scripts/gain.tcl, and the loop-gain bench hands its probe runs to scripts/loopgain.tcl, which prints the phase margin, the gain margin and the loop gain at 207 MHz of both loops. The bias loop bench uses the same script for its one loop. The model bench writes its own decks from scripts/model.tcl and fits the model with scripts/modelfit.tcl. `tclsh tests/run.tcl` tests those scripts, the model fit, scripts/merge_fingers.tcl, scripts/logic.tcl, the report reader of flow/flow.tcl, scripts/mode.tcl, scripts/corner_table.tcl, the spectrum of scripts/spectrum.tcl, the noise groups of scripts/noise_groups.tcl, the loop opening of scripts/biasloop.tcl, the deck copies and figure reader of scripts/study.tcl and scripts/tester_limits.py (with $PYTHON_EXE when it is set, else python3). A failing test case that must stay in is listed in tests/misses with its reason, and is then reported as a miss without failing the run. The list is empty.
 
 | bench | what it measures |
 |---|---|
 | ac | gain from the antenna EMF to OUT, 10 MHz to 3 GHz, and the rejection at 100, 470 and 900 MHz against 207 MHz |
 | test | antenna-path gain, then test-mode gain from the TEST pin's voltage with the antenna open |
 | stab | loop gain by Tian's double injection between AOUT and FB, with the antenna and in test mode |
+| biasloop | command bench (scripts/biasloop.tcl): the bias block's VBPC follower loop by Tian's probe at the follower's gate, in a copy of the simulated bias block, measured by scripts/loopgain.tcl |
 | noise | output noise over 174 to 240 MHz (.noise estimate, test path off), and the share of each device group from every generator's output noise (scripts/noise_groups.tcl) |
 | im3 | two 10 mV tones at 200 and 210 MHz, 150 ns from the operating point, window 50 to 150 ns |
 | oob | two 10 mV tones at 430 and 640 MHz, 150 ns from the operating point, window 50 to 150 ns, then the products at 210 and 220 MHz at OUT against the output of a 10 mV tone at 207 MHz (scripts/oob.tcl) |
@@ -152,9 +155,9 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 | fault | slip | caught by |
 |---|---|---|
 | dummy_switch_polarity | the dummy switch's gate wired to the first inverter, so Cdum is grounded in normal mode and floats in test mode | test_ratio |
-| source_sink_half | the bias block's sink for the source units drawn with 5.34 um fingers instead of 10.67 um, which halves the input stage's current and moves the model's gm1 from 63.5 to 37.7 mS at tt | gain_207 (7.75 V/V at ff_hot_reslow) |
-| rz_bypassed | the core's AOUT and FB wired to OUT, so Rz carries no current and the gain rises by about 12 % | gain_207 (12.67 V/V at ss_cold_reshigh) |
-| short_settle_count | the settle count sized for a 5 MHz clock (15 cycles) | mode_ready (-1.0 us at tt) |
+| source_sink_half | the bias block's sink for the source units drawn with 5.34 um fingers instead of 10.67 um, which halves the input stage's current and moves the model's gm1 from 63.5 to 37.7 mS at tt | gain_207 (7.70 V/V at ff_hot_reslow) |
+| rz_bypassed | the core's AOUT and FB wired to OUT, so Rz carries no current and the gain rises by about 12 % | gain_207 (12.84 V/V at ss_cold_reshigh) |
+| short_settle_count | the settle count sized for a 5 MHz clock (15 cycles) | mode_ready (-1.35 us at ff_hot_high) |
 | inj_with_dum | the sequencer goes from idle straight to the settle count, so INJ rises with DUM | logic_bench (188 failed checks) |
 | pair_well_on_vdd | the pair's n-well merged into the tail's VDD well in the layout (signoff/molrodamp_core.toml) | LVS |
 
