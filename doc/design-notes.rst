@@ -389,6 +389,8 @@ fast_hot       0.264 0.249   0.263 0.849   0.117 0.117             108.5 119.8  
 
 The other sinks, the mirror and its cascode kept their margins within 1 mV. The bias block's tail mirror (xp_tail), whose cascode also takes VBPC, gained up to 25 mV and lost 8 mV at tt, with at least 428 mV left. The replicas keep 91 mV above their Vdsat at fast_hot and at least 200 mV at the other four corners. The units lose 0.7 mV at slow and 8.5 mV at tt, and the cascodes lose 11 to 26 mV at slow_cold, ss_cold_low and fast_hot, though they keep at least 108 mV everywhere.
 
+The follower's threshold and the replicas' mismatch move VBPC by about 11 mV sigma, which the source units see. In ``signoff run`` the lowest of the ten mismatch seeds at ff_hot_reslow fell from 8.29 V/V with the old bias block to 8.20 V/V with the new one, and the gain's sigma at tt stayed at 1.1 %. The lowest seed keeps 2.5 % over the 8 V/V limit.
+
 The amplifier's figures on the extracted core, one bench at one corner (``signoff sim signoff/molrodamp.toml BENCH --corner CORNER --samples 0``), moved by 0.2 % or less:
 
 =========================  =================  ========  ========
