@@ -53,13 +53,13 @@ Above the band the gain falls only with the forward amplifier's own roll-off. Ov
 
 ### The phantom zero
 
-Rz (200 ohm) isolates the ADC's 1 pF from AOUT above the band, and its zero with the load adds phase lead at the loop's crossover. The table compares the extracted core (Cf at 10 x 9.7 um) with Rz shorted from outside the core in copies of the stab, ac and test benches. `make crossings` runs them with `signoff sim` outside CI and writes doc/records/rz_and_crossings.rst, from which these figures come. The record names commit 82d1437 with uncommitted changes, which were in the documents only.
+Rz (200 ohm) isolates the ADC's 1 pF from AOUT above the band, and its zero with the load adds phase lead at the loop's crossover. The table compares the extracted core (Cf at 10 x 9.7 um) with Rz shorted from outside the core in copies of the stab, ac and test benches. `make crossings` runs them with `signoff sim` outside CI and writes doc/records/rz_and_crossings.rst, from which these figures come.
 
 | figure | tt, with Rz | tt, Rz shorted | slow_cold, with Rz | slow_cold, Rz shorted |
 |---|---|---|---|---|
-| phase margin, antenna (deg) | 110.5 | 104.8 | 102.6 | 94.4 |
-| phase margin, test mode (deg) | 110.4 | 104.6 | 105.5 | 97.9 |
-| loop phase at 207 MHz, antenna (deg) | -80.8 | -88.4 | -80.6 | -89.1 |
+| phase margin, antenna (deg) | 110.5 | 104.8 | 102.5 | 94.4 |
+| phase margin, test mode (deg) | 110.5 | 104.6 | 105.5 | 97.9 |
+| loop phase at 207 MHz, antenna (deg) | -80.8 | -88.4 | -80.7 | -89.1 |
 | gain margin, antenna (dB) | 24.0 | 21.4 | 22.4 | 19.9 |
 | gain at 207 MHz (V/V) | 10.04 | 11.14 | 10.13 | 11.40 |
 | test ratio | 1.010 | 1.010 | 1.080 | 1.079 |
