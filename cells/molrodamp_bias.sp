@@ -23,7 +23,7 @@ xn_source_sink vbp_raw mirror_gate VSS VSS sky130_fd_pr__nfet_01v8 w=53.35 l=1 n
 
 * sink the cascode bias leg
 * Sink this leg at the replicas' drain, not at VBPC, because VBPC falls to 0.06 V at ss and 0 C.
-* eight fingers of 10 um, 107 uA with its drain at 0.64 to 0.85 V
+* eight fingers of 10 um, 107 uA with its drain at 0.64 to 0.92 V
 xn_bias_sink bias_drain mirror_gate VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * mirror the source unit, low-voltage cascode
@@ -66,7 +66,7 @@ xp_tail_cascode vbt_raw vbpc_raw tail_drain VDD sky130_fd_pr__pfet_01v8 w=3 l=0.
 xp_replica_source vbnc_raw vbp_raw VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 6.1 kohm drops 0.41 V, so the replica's Vds matches the core cascode's
 xr_replica_drain vbnc_raw replica_drain VSS sky130_fd_pr__res_high_po_0p35 l=5.4
-* input cascode length and density, 13 uA/um
+* input cascode length at 13 uA/um, denser than the core cascode's 8.7 uA/um, which lifts VBNC
 xn_replica replica_drain vbnc_raw replica_source VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 5.4 kohm sets about 0.41 V, the input device's Vds, which keeps its output conductance low at ff
 xr_replica_shift replica_source VSS VSS sky130_fd_pr__res_high_po_0p35 l=4.83
