@@ -2,6 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts tone.tcl]
+source [file join $root scripts spice.tcl]
 
 # Name the loop's break: the follower that drives VBPC, whose gate is the replicas' drain
 set follower xn_bias_follower
@@ -104,21 +105,12 @@ proc main {arguments} {
     cd $folder
 
     # Run the probe
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
-    close $channel
+    spice::settings $folder
     set channel [open bias_loop.sp w]
     puts -nonewline $channel [loop_deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $probed]
     close $channel
     progress "running bias_loop.sp in $folder"
-    if {[catch {exec ngspice -b bias_loop.sp > bias_loop.log 2>@1} message]} {
-        error "bias_loop.sp: ngspice failed ($message), see [file join $folder bias_loop.log]"
-    }
-    foreach line [split [tone::read_text bias_loop.log] "\n"] {
-        if {[regexp -nocase {error|fatal|singular|failed|no such} $line]} {
-            error "bias_loop.sp: \"[string trim $line]\" in [file join $folder bias_loop.log]"
-        }
-    }
+    spice::run $folder bias_loop.sp {stab_bias_voltage.txt stab_bias_current.txt}
 
     # Measure the loop
     # Ask for the phase margin and the lowest phase only, because the loop's phase stays above

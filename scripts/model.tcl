@@ -2,6 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts modelfit.tcl]
+source [file join $root scripts spice.tcl]
 
 # Say what is happening on stderr
 proc progress {message} {
@@ -17,29 +18,9 @@ proc write_file {path text} {
 }
 
 # Run one ngspice deck in the run folder
-#
-# Fails on a non-zero exit, on any error line in the log, and on a missing
-# output file.
 proc run_deck {folder deck outputs} {
-    set log [file rootname $deck].log
     progress "running $deck"
-    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    if {$status} {
-        error "$deck: ngspice failed ($message), see [file join $folder $log]"
-    }
-    foreach line [split $text "\n"] {
-        if {[regexp -nocase {error|fatal|singular|failed|no such} $line]} {
-            error "$deck: \"[string trim $line]\" in [file join $folder $log]"
-        }
-    }
-    foreach output $outputs {
-        if {![file exists $output]} {
-            error "$deck: $output was not written, see [file join $folder $log]"
-        }
-    }
+    spice::run $folder $deck $outputs
 }
 
 # Write the transistors' deck
@@ -322,18 +303,6 @@ proc measure_two_tone {path} {
     list $im3 $im2
 }
 
-# Write the run folder's ngspice settings
-#
-# ngspice reads .spiceinit from the folder it starts in. Bin each MOS by
-# finger width as signoff's own runs do, because the kit's cards then match.
-proc write_settings {folder osdi} {
-    write_file [file join $folder .spiceinit] [join [list \
-        "set num_threads=1" \
-        "set ng_nomodcheck" \
-        "set ngbehavior=hsa" \
-        "osdi '$osdi'" ""] "\n"]
-}
-
 # Print the figures of one corner
 proc report {fit model_gain transistor_loop model_loop transistor_tones model_tones} {
     set centre_index 1
@@ -412,7 +381,7 @@ proc main {arguments} {
     }
     progress "corner $corner in $folder"
     cd $folder
-    write_settings $folder $osdi
+    spice::settings $folder $osdi
 
     # Measure the transistors
     write_file transistors.sp [transistor_deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]

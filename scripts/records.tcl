@@ -2,6 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts tone.tcl]
+source [file join $root scripts spice.tcl]
 
 # Set the runs
 set levels {1 2 5 10 15 20 25}
@@ -99,18 +100,7 @@ wrdata @NAME@_x.txt v(nloop#x)
     close $channel
 
     # Run it from the folder, where its .spiceinit loads the model
-    set log [file join $folder $name.log]
-    if {[catch {exec sh -c "cd '$folder' && ngspice -b '$name.sp'" > $log 2>@1} message]} {
-        error "$name.sp: ngspice failed ($message), see $log"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text "\n"] {
-        if {[regexp -nocase {error|fatal|singular|failed} $line]} {
-            error "$name.sp: \"[string trim $line]\" in $log"
-        }
-    }
+    spice::run $folder $name.sp
     return [file join $folder $name.txt]
 }
 
@@ -140,9 +130,7 @@ proc main {arguments} {
     if {![file exists $osdi]} {
         error "$osdi: not found (run make model)"
     }
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ng_nomodcheck\nosdi '$osdi'"
-    close $channel
+    spice::settings $folder $osdi
 
     # Sweep the level of two tones
     set im3_rows {}
