@@ -346,6 +346,11 @@ proc study::phantom {output} {
         "its flatness, and the noise is vout_avg_nv, the output noise averaged over 174 to 240 MHz (.noise estimate," \
         "test path off), with the added resistor's own thermal noise in it." ""
     lappend lines {*}[table $header $rows]
+    return [finish $output $lines $failures]
+}
+
+# Write a record, with a line that counts its failed runs
+proc study::finish {output lines failures} {
     if {$failures > 0} {
         lappend lines "$failures runs failed, and their cells say so." ""
     }
@@ -415,12 +420,7 @@ proc study::crossings {output} {
         "to the scratch configuration only, with the ac and test benches as committed. The specification's limits" \
         "are 8 to 12 V/V for the gain, within 2 dB for both band edges and 0.9 to 1.1 for the test ratio." ""
     lappend lines {*}[table [list [list crossing corner "gain (V/V)" "174 MHz (dB)" "240 MHz (dB)" "test ratio"]] $rows]
-    if {$failures > 0} {
-        lappend lines "$failures runs failed, and their cells say so." ""
-    }
-    write_text $output [join $lines "\n"]
-    progress "wrote $output"
-    return $failures
+    return [finish $output $lines $failures]
 }
 
 proc study::main {arguments} {
