@@ -109,7 +109,7 @@ On a fresh machine, run the commands below from the project's root.
 | `make cosim` | compiles the sequencer for ngspice's d_cosim into build/cosim/molrodamp_ctrl_cosim.vvp |
 | `make test` | draws the core, compiles the model, runs the scripts' tests, compiles the sequencer for d_cosim, then `signoff run` on each configuration in signoff/, and prints signoff/pending (this is what CI runs) |
 
-`.ci/run` installs the packages it needs, checks the tools, runs `make test` and prints its own time. A whole run in a clean clone took 1019 s on 8 cores. The planted faults take 704 s of it, most of that in short_settle_count, which reruns the mode bench (about 80 s a corner) at every corner one after another. The model bench takes 13 to 15 s a corner on one core.
+`.ci/run` installs the packages it needs, checks the tools, runs `make test` and prints its own time. A whole run in a clean clone took 978 s on 8 cores. The planted faults take 679 s of it, most of that in short_settle_count, which reruns the mode bench (about 80 s a corner) at every corner one after another. The model bench takes 13 to 15 s a corner on one core.
 
 There are two configurations. signoff/molrodamp.toml holds every row of the specification on the whole amplifier, with the core extracted. signoff/molrodamp_core.toml checks the drawn core (DRC, LVS, extraction and the row core_gain_207).
 
